@@ -1,0 +1,17 @@
+blatap full-scale steps, fast then low-power
+.include $ROOT/circuits/blatap_core.spice
+.include $ROOT/circuits/blatap.spice
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/settle_stimulus.inc
+
+VDD vdd 0 {vdd}
+VEN sen 0 {vdd}
+
+.control
+save v(d7) v(fast) v(vout) v(xdut.ve) v(xdut.vo)
+tran 5n 70u
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(d7) v(fast) v(vout) v(xdut.ve) v(xdut.vo)
+.endc
+.end

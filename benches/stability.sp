@@ -1,0 +1,148 @@
+blatap loop gain of each amplifier, loops opened in place
+* The netlist of blatap and blatap_core is repeated here with a series source in each feedback wire, because
+* those netlists close the loops inside. Every load stays as in the top level.
+
+XDEC d0 d1 d2 d3 d4 d5 d6 d7 fast en K0 K0B K1 K1B K2 K2B K3 K3B G0 G0B G1 G1B G2 G2B G3 G3B
++ FS FSB ON ONB vdd 0 blatap_dec
+XBIAS ibias FS FSB ON ONB IBE IBO IBOUT vdd 0 blatap_bias
+XSTR vrefl T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 vrefh 0 blatap_cstring
+XODD T1 T3 T5 T7 T9 T11 T13 T15 K1 K1B K2 K2B K3 K3B AO vdd 0 blatap_ctree_odd
+XISOO AO FBO VO IBO vdd 0 blatap_iso
+XEVEN vrefl T2 T4 T6 T8 T10 T12 T14 vrefh K0 K0B K1 K1B K2 K2B K3 K3B AE vdd 0 blatap_ctree_even
+XISOE AE FBE VE IBE vdd 0 blatap_iso
+XFSTR VE F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 VO 0 blatap_fstring
+XFTREE VE F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 VO G0 G0B G1 G1B G2 G2B G3 G3B K0 K0B FI
++ vdd 0 blatap_ftree
+XOUT FI FBU vout IBOUT FS FSB ON ONB vdd 0 blatap_obuf
+
+* LOOP BREAKS
+VINJE FBE VE dc 0 ac 0
+VINJO FBO VO dc 0 ac 0
+VINJU FBU vout dc 0 ac 0
+
+* REFERENCES, BIAS, LOAD
+VREFL srefl 0 0.3
+RREFL srefl vrefl 10
+VREFH srefh 0 1.5
+RREFH srefh vrefh 10
+VBIAS sbias 0 {vdd}
+IBIAS sbias ibias 5u
+CLOAD vout 0 5p
+RLOAD vout 0 1meg
+
+* INPUTS
+VDD vdd 0 {vdd}
+VEN sen 0 {vdd}
+VFAST sfast 0 {speed*vdd}
+RFAST sfast fast 500
+REN sen en 500
+VD0 d0 0 0
+VD1 d1 0 0
+VD2 d2 0 0
+VD3 d3 0 0
+VD4 d4 0 0
+VD5 d5 0 0
+VD6 d6 0 0
+VD7 d7 0 0
+
+.control
+* Vectors made before the first analysis live in the constant plot and outlive every later run.
+let high = 0
+let code = 0
+let bits = 0
+let b0 = 0
+let b1 = 0
+let b2 = 0
+let b3 = 0
+let b4 = 0
+let b5 = 0
+let b6 = 0
+let b7 = 0
+let case = 0
+let loop = 0
+let pm = 0
+let ugf_mhz = 0
+let iso_pm_deg = 360
+let out_pm_deg = 360
+
+* CASES
+* E sourcing at code 255 and behind mid-scale taps at 127, O sourcing at 0 and at 143, output buffer at 0,
+* 248 (40 kOhm fine-tree source) and 255
+compose codes values 255 127 0 143 0 248 255
+compose loops values 1 1 2 2 3 3 3
+op
+let high = v(vdd)
+while case < 7
+  let code = codes[case]
+  let loop = loops[case]
+  let bits = code
+  let b0 = high*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  let b1 = high*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  let b2 = high*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  let b3 = high*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  let b4 = high*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  let b5 = high*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  let b6 = high*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  let b7 = high*(bits - 2*floor(bits/2))
+  alter vd0 dc = $&b0
+  alter vd1 dc = $&b1
+  alter vd2 dc = $&b2
+  alter vd3 dc = $&b3
+  alter vd4 dc = $&b4
+  alter vd5 dc = $&b5
+  alter vd6 dc = $&b6
+  alter vd7 dc = $&b7
+  alter vinje acmag = 0
+  alter vinjo acmag = 0
+  alter vinju acmag = 0
+  if loop = 1
+    alter vinje acmag = 1
+  end
+  if loop = 2
+    alter vinjo acmag = 1
+  end
+  if loop = 3
+    alter vinju acmag = 1
+  end
+
+  ac dec 40 100 1g
+  if loop = 1
+    let t = -v(ve)/v(fbe)
+  end
+  if loop = 2
+    let t = -v(vo)/v(fbo)
+  end
+  if loop = 3
+    let t = -v(vout)/v(fbu)
+  end
+  let tdb = db(t)
+  let tph = 180*cph(t)/pi
+  meas ac ugf when tdb=0 fall=1
+  meas ac crossing find tph at=ugf
+  let pm = 180 + crossing
+  let ugf_mhz = ugf/1e6
+  echo "pm_loop$&loop""_code$&code = $&pm"
+  echo "ugf_loop$&loop""_code$&code""_mhz = $&ugf_mhz"
+  if loop < 3
+    if pm < iso_pm_deg
+      let iso_pm_deg = pm
+    end
+  else
+    if pm < out_pm_deg
+      let out_pm_deg = pm
+    end
+  end
+  let case = case + 1
+end
+
+echo "iso_pm_deg = $&iso_pm_deg"
+echo "out_pm_deg = $&out_pm_deg"
+.endc
+.end
