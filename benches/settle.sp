@@ -9,9 +9,11 @@ VEN sen 0 {vdd}
 
 .control
 save v(d7) v(fast) v(vout) v(xdut.ve) v(xdut.vo)
-tran 5n 70u
+tran 5n 70u 0 20n
+let ve = v(xdut.ve)
+let vo = v(xdut.vo)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt v(d7) v(fast) v(vout) v(xdut.ve) v(xdut.vo)
+wrdata settle.txt v(d7) v(fast) v(vout) ve vo
 .endc
 .end
