@@ -1,4 +1,4 @@
-obuf_block: blatap_obuf loop gain, steps, supply rejection and current
+obuf_block: output buffer block bench
 
 * SUPPLY AND BIAS
 VSUP VDD 0 DC {vdd} AC 0
@@ -14,7 +14,8 @@ RON OND ON 1k
 VONB ONBD 0 DC 0
 RONB ONBD ONB 1k
 
-* INPUT, fine tree at code 8
+* INPUT
+* RSRC is the fine tree at code 8. The loop-gain runs also take it at 1 Ohm.
 VIN IND 0 DC 0.9 PULSE(0.3 1.5 1u 1n 1n 2u 4u)
 RSRC IND IN 45k
 
@@ -29,7 +30,7 @@ CL OUT 0 5p
 CWIRE OUT 0 0.3p
 
 .control
-set noaskquit
+* Each measure starts from a value that fails its target, so a failed measure cannot pass.
 let vsupply = @vsup[dc]
 save v(out) v(fb) i(vsup)
 
@@ -102,8 +103,8 @@ alter @vinj[acmag] = 0
 alter @vsup[acmag] = 1
 ac dec 20 1k 10meg
 let supply_db = db(v(out))
-let psrr_10k = -1000
-let psrr_1m = -1000
+let psrr_10k = 1000
+let psrr_1m = 1000
 meas ac psrr_10k find supply_db at=10k
 meas ac psrr_1m find supply_db at=1meg
 let psrr_10k = -psrr_10k
@@ -121,22 +122,24 @@ meas tran vhigh find v(out) at=2.95u
 meas tran vlow find v(out) at=4.95u
 let error_high = abs(v(out) - vhigh)
 let error_low = abs(v(out) - vlow)
-let t_rise = -1
-let t_fall = -1
+let t_rise = 1
+let t_fall = 1
 meas tran t_rise when error_high=2.34m fall=last from=1u to=2.95u
 meas tran t_fall when error_low=2.34m fall=last from=3u to=4.95u
 let settle_fast = 1e6*max(t_rise - 1u, t_fall - 3.001u)
-let t20 = -1
-let t80 = -1
-let t80f = -1
-let t20f = -1
+
+* Slew between 20 and 80 % of the step
+let t20 = 0
+let t80 = 1
+let t80f = 0
+let t20f = 1
 meas tran t20 when v(out)=0.54 rise=1 from=1u to=2.95u
 meas tran t80 when v(out)=1.26 rise=1 from=1u to=2.95u
 meas tran t80f when v(out)=1.26 fall=1 from=3u to=4.95u
 meas tran t20f when v(out)=0.54 fall=1 from=3u to=4.95u
 let slew_rise = 0.72/(t80 - t20)/1e6
 let slew_fall = 0.72/(t20f - t80f)/1e6
-let i_supply = 0
+let i_supply = -1
 meas tran i_supply avg i(vsup) from=2.5u to=2.95u
 let i_fast = -1e6*i_supply
 set settle_fast = "$&settle_fast"
@@ -157,12 +160,12 @@ meas tran vhigh find v(out) at=21.9u
 meas tran vlow find v(out) at=41.9u
 let error_high = abs(v(out) - vhigh)
 let error_low = abs(v(out) - vlow)
-let t_rise = -1
-let t_fall = -1
+let t_rise = 1
+let t_fall = 1
 meas tran t_rise when error_high=2.34m fall=last from=2u to=21.9u
 meas tran t_fall when error_low=2.34m fall=last from=22u to=41.9u
 let settle_lp = 1e6*max(t_rise - 2u, t_fall - 22.001u)
-let i_supply = 0
+let i_supply = -1
 meas tran i_supply avg i(vsup) from=20u to=21.9u
 let i_lp = -1e6*i_supply
 set settle_lp = "$&settle_lp"
