@@ -61,7 +61,6 @@ let b7 = 0
 let case = 0
 let loop = 0
 let pm = 0
-let ugf_mhz = 0
 let iso_pm_deg = 360
 let out_pm_deg = 360
 
@@ -127,9 +126,15 @@ while case < 7
   meas ac ugf when tdb=0 fall=1
   meas ac crossing find tph at=ugf
   let pm = 180 + crossing
-  let ugf_mhz = ugf/1e6
-  echo "pm_loop$&loop""_code$&code = $&pm"
-  echo "ugf_loop$&loop""_code$&code""_mhz = $&ugf_mhz"
+  if loop = 1
+    echo "pm_e_code$&code = $&pm"
+  end
+  if loop = 2
+    echo "pm_o_code$&code = $&pm"
+  end
+  if loop = 3
+    echo "pm_out_code$&code = $&pm"
+  end
   if loop < 3
     if pm < iso_pm_deg
       let iso_pm_deg = pm

@@ -88,4 +88,4 @@ Second review
      - serious
      - The stability bench also opens E's loop at code 127, O's at code 143 and the output buffer's at code
        248, in both speeds, and ``iso_pm_deg`` and ``out_pm_deg`` are the worst over all those codes.
-     - ``pm_iso`` and ``pm_out`` at every corner; per-code margins printed as ``pm_loopN_codeC``.
+     - ``pm_iso`` and ``pm_out`` at every corner; per-code margins printed as ``pm_e_codeC``, ``pm_o_codeC`` and ``pm_out_codeC``.

@@ -1,0 +1,50 @@
+# Design failures
+
+Each entry is a failure met in simulation, its cause and its fix. The run that showed it is named.
+
+## Output buffer: floating plate of the switched-out low-power capacitor
+- Seen in the `obuf_block` bench at ss_hot: fast settling 1.60 us, output 4.8 mV short after 2 us.
+- Cause: in fast mode only the gate on the first-stage side opened the low-power Miller capacitor, so its other
+  plate floated near 2.86 V. A rising step kicked it to about 3.55 V and forward-biased the switch PMOS drain into
+  its well. The slow recovery coupled back onto OUT.
+- Fix: a second gate shorts that capacitor through its resistor to OUT in fast mode, so no plate floats. Fast
+  settling at ss_hot fell to 0.53 us.
+
+## Output buffer: rising slew below 4 V/us in the first cut
+- Seen in the `obuf_block` bench at tt: 3.29 V/us.
+- Cause: the second-stage source current charged the load and a 1.54 pF Miller capacitor together.
+- Fix: the input pair was moved into strong inversion, so the Miller capacitor could drop to 0.87 pF at about the
+  same unity-gain frequency, and the second stage went from 26 to 30 uA. Rising slew is 4.38 V/us.
+
+## Isolation buffer: supply rejection at 1 MHz through the input pair's well
+- Seen in the `psrr` bench at tt with the first isolation buffer: 21.2 dB at 1 MHz against the limit of 20 dB.
+  The coarse tree's output AE already moved by -20.8 dB, so the ripple entered at the buffer's input. The
+  `iso_block` bench gave 24 to 28 dB at 1 MHz against the buffer's own 30 dB share.
+- Cause: the input pair's well sat on VDD. Supply ripple reached IN through the gate-to-well capacitance and the
+  body effect, and the 30 to 35 kOhm tap impedance let it stay there.
+- Fix: the pair sits in its own well, fed from VDD through a 300 kOhm and 2 pF low-pass. The `iso_block` bench now
+  gives 36 to 39 dB at 1 MHz. Tying the well to the tail was tried first and failed (next entry).
+
+## Isolation buffer: input pair in triode at a 0.3 V input
+- Seen in the `iso_block` bench with the pair's body on its tail.
+- Cause: the mirror gates sit near 1 V, which is above gate plus threshold once the body effect is gone.
+- Fix: the well stays near VDD through the filter above, so the body effect keeps the pair saturated.
+
+## Isolation buffer: gain at ss_hot with a short mirror
+- Seen in the `iso_block` bench at ss_hot: 71 dB in fast mode with a 2/20 mirror.
+- Cause: the mirror's overdrive exceeded the drain voltage of its output device, which is only the second
+  stage's gate voltage (about 0.7 V), so that device was in triode.
+- Fix: mirror W/L of 0.2 (4/20).
+
+## Isolation buffer: phase margin of the first cut
+- Seen in the `iso_block` bench at tt: 44 degrees.
+- Cause: an 8/24 mirror put its pole near 2 MHz, close to the crossover.
+- Fix: a smaller, strongly inverted mirror, a larger Miller capacitor and a 65 kOhm nulling resistor whose
+  left-half-plane zero sits near the fast crossover.
+
+## Isolation buffer: slow tail after slewing (open)
+- Seen in the `iso_block` bench: about 20 mV of overshoot after a 1.2 V step, 0.1 to 0.2 us to recover. Its own
+  fast settling is 0.56 to 0.81 us against a 0.35 us share. The DAC's settling rows still hold (see the README).
+- Cause: the mirror gate collapses while the pair is switched fully to one side, then recharges slowly.
+- Not fixed yet. A small keep-alive current into both pair drains is the next thing to try. Source degeneration
+  was tried and dropped, because it lost low-power gain and margin.
