@@ -7,6 +7,7 @@ FLAT_V = LSB_V              # largest peak to peak over a window's tail
 TAIL = 0.05                 # share of a window that gives its final value
 TAIL_SAMPLES = 3            # fewest samples in a tail
 SWING_V = 1.0               # smallest swing of v(d7)
+DEPARTURE = 0.1             # share of the swing at which an edge has begun
 COLUMNS = ("time", "d7", "fast", "vout", "ve", "vo")
 OUTPUTS = ("vout", "ve", "vo")
 
@@ -55,6 +56,18 @@ def crossings(time, values, level):
     return found
 
 
+def departures(time, values, low, swing):
+    """Time at which each edge (midpoint crossing) left the 10 % band around its old level."""
+    rising_level = low + DEPARTURE * swing
+    falling_level = low + (1 - DEPARTURE) * swing
+    found = []
+    for when, rising in crossings(time, values, low + swing / 2):
+        level = rising_level if rising else falling_level
+        starts = [start for start, up in crossings(time, values, level) if up == rising and start <= when]
+        found.append(starts[-1] if starts else when)
+    return found
+
+
 def windows(record):
     time, d7, fast = record["time"], record["d7"], record["fast"]
     swing = np.ptp(d7)
@@ -63,13 +76,15 @@ def windows(record):
     level = d7.min() + swing / 2
     edges = crossings(time, d7, level)
 
-    # The deck changes FAST between steps, so a change of v(fast) closes a window as an edge does
-    bounds = sorted([when for when, _ in edges] + [when for when, _ in crossings(time, fast, level)])
+    # A window closes where the next edge leaves its old level, not at its midpoint, because the decoder moves
+    # the outputs within the first nanoseconds of an edge. The deck changes FAST between steps, so a change of
+    # v(fast) closes a window as an edge does.
+    bounds = sorted(departures(time, d7, d7.min(), swing) + departures(time, fast, d7.min(), swing))
 
     found = []
     for start, rising in edges:
         end = next((when for when in bounds if when > start), time[-1])
-        inside = (time > start) & (time <= end)
+        inside = (time > start) & (time < end)
         if not inside.any():
             raise MeasureError(f"no sample in the window from {start * 1e6:.6g} us")
         found.append((start, end, rising, bool(fast[inside][0] > level)))
@@ -77,7 +92,7 @@ def windows(record):
 
 
 def settling_time(time, values, start, end):
-    inside = (time > start) & (time <= end)
+    inside = (time > start) & (time < end)
     time, values = time[inside], values[inside]
 
     # final value

@@ -53,6 +53,9 @@ class KnownAnswer(unittest.TestCase):
         late = settled_us(120) - 0.1
         self.assertFigures(measure("settle_edge_moved"), dict(STEPS, fast_us=late, fast_rise_us=late))
 
+    def test_kick_at_the_next_edge_is_not_in_the_window(self):
+        self.assertFigures(measure("settle_kick_before_edge"), STEPS)
+
     def test_columns_found_by_name(self):
         self.assertEqual(measure("settle_reordered"), measure("settle_steps"))
 

@@ -110,6 +110,19 @@ def record(plan, invert=False):
     return rows
 
 
+def kicked(rows, kick=3e-3):
+    """Outputs moved by kick at the sample where each later edge of v(d7) has begun, below its midpoint."""
+    rows = [list(row) for row in rows]
+    for index in range(2, len(rows)):
+        before, after = rows[index - 1][1], rows[index][1]
+        if (before - VDD / 2) * (after - VDD / 2) <= 0 and before != VDD / 2:
+            if index - 1 < 20:
+                continue
+            rows[index - 1][1] = before + 0.2 * (after - before)
+            rows[index - 1][3:] = [value + kick for value in rows[index - 1][3:]]
+    return rows
+
+
 def table_lines(rows, names=NAMES, order=range(len(NAMES))):
     lines = [" ".join(f"{names[column]:<12}" for column in order).rstrip()]
     lines += [" ".join(f"{row[column]:.6g}" for column in order) for row in rows]
@@ -142,6 +155,9 @@ def settle_cases():
                              table_lines(record(segments(FAST_TAUS, LP_TAUS)),
                                          ["time", "v(d7)", "fast", "v(vout)", "ve", "v(vo)"],
                                          [5, 2, 0, 3, 1, 4])),
+        "settle_kick_before_edge": ("settle_steps with every output 3 mV off at the sample where the next edge "
+                                    "of v(d7) has begun (20 % of its swing)",
+                                    table_lines(kicked(record(segments(FAST_TAUS, LP_TAUS))))),
         "settle_short": ("low-power windows of 1 us against a 600 ns tau",
                          table_lines(record(segments(FAST_TAUS, LP_TAUS, lp_length=1000, lp_sample=20)))),
         "settle_no_edges": ("v(d7) held low", table_lines(record([(0, True, 2000, 20, FAST_TAUS[0], 0)]))),

@@ -48,3 +48,18 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
 - Cause: the mirror gate collapses while the pair is switched fully to one side, then recharges slowly.
 - Not fixed yet. A small keep-alive current into both pair drains is the next thing to try. Source degeneration
   was tried and dropped, because it lost low-power gain and margin.
+
+## Settling measurement: the next edge counted in the previous window
+- Seen in the `settle` bench at ff_cold: `vo_lp_us` printed 25 us, the whole window, while buffer O had settled
+  2.1 us after its step.
+- Cause: a window ended at the next edge's midpoint, but the decoder moves the outputs within the first
+  nanoseconds of an edge, so that kick fell inside the old window.
+- Fix: a window ends where the next edge leaves the 10 % band around its old level, and the sample at that time is
+  left out. The test case `settle_kick_before_edge` keeps it.
+
+## Decoder node at ss_cold: time step too small
+- Seen in the `function` and `settle` benches at ss_cold with Gear integration: "Timestep too small" at the first
+  inverter of D0 on a code edge.
+- Cause: not found. The same runs complete with trapezoidal integration, and with a 1 TOhm shunt on every node.
+- Fix: every bench runs with trapezoidal integration. The figures at tt moved by under 1 % (settling 0.718 to
+  0.724 us).
