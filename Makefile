@@ -1,14 +1,16 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
-TT_BENCHES := linearity settle psrr supply stability function disturb
+TT_BENCHES := settle psrr supply stability function disturb
 
 .PHONY: all tt generated test unit signoff blocks clean
 
 all: tt
 
 # WHOLE DAC AT TT
+# linearity runs only with mismatch, so it takes two samples here
 tt:
 	signoff sim signoff/blatap.toml $(TT_BENCHES) --corner tt --samples 0 --out build/tt -j $(JOBS)
+	signoff sim signoff/blatap.toml linearity --corner tt --samples 2 --out build/tt_linearity -j $(JOBS)
 
 # GENERATED NETLISTS AND STIMULI
 generated:

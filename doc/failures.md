@@ -57,9 +57,12 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
 - Fix: a window ends where the next edge leaves the 10 % band around its old level, and the sample at that time is
   left out. The test case `settle_kick_before_edge` keeps it.
 
-## Decoder node at ss_cold: time step too small
-- Seen in the `function` and `settle` benches at ss_cold with Gear integration: "Timestep too small" at the first
-  inverter of D0 on a code edge.
-- Cause: not found. The same runs complete with trapezoidal integration, and with a 1 TOhm shunt on every node.
-- Fix: every bench runs with trapezoidal integration. The figures at tt moved by under 1 % (settling 0.718 to
-  0.724 us).
+## Decoder node: time step too small
+- Seen in the `function` and `settle` benches at ss_cold with Gear integration, and in the planted decoder fault's
+  `function` run at tt with trapezoidal integration: "Timestep too small" at the first inverter of D0 on a code
+  edge.
+- Cause: most likely the nodes that float while their switches are off (inner nodes of the XOR stacks and of
+  deselected tree branches), which only leakage holds. The same runs complete once every node has a 1 TOhm shunt
+  to ground, with either integration method.
+- Fix: every bench runs with trapezoidal integration and a 1 TOhm node shunt (`rshunt`). The shunt draws 1.5 pA at
+  1.5 V, far below the 0.47 uA of the fine string. Figures at tt moved by under 1 % (settling 0.718 to 0.724 us).
