@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit work, and a second set of cases came later from a reading of the plan
 and the specification. Every case below was worked by hand first. The last column names the bench, test or
-recorded run that now covers it. A run named ``build/tt`` is ``make`` at the typical corner, and a run named
-``build/blocks`` is ``make blocks``. Results of both are in the README.
+recorded run that now covers it. ``build/full3`` is the sign-off run whose figures the README gives, and
+``build/blocks`` is ``make blocks``, whose figures are in the block runs note.
 
 First review
 ------------
@@ -88,4 +88,7 @@ Second review
      - serious
      - The stability bench also opens E's loop at code 127, O's at code 143 and the output buffer's at code
        248, in both speeds, and ``iso_pm_deg`` and ``out_pm_deg`` are the worst over all those codes.
-     - ``pm_iso`` and ``pm_out`` at every corner; per-code margins printed as ``pm_e_codeC``, ``pm_o_codeC`` and ``pm_out_codeC``.
+     - ``pm_iso`` and ``pm_out`` at every corner; per-code margins printed as ``pm_e_codeC``, ``pm_o_codeC`` and
+       ``pm_out_codeC``. In the sign-off run ``build/full3`` (schematic) the mid-scale codes cost 1 to 8 degrees
+       against the low-impedance codes. The worst margins are 72.2 degrees for E at code 127 (ff_cold,
+       low-power) and 68.2 degrees for the output buffer at code 248 (ff_cold, fast).

@@ -1,0 +1,106 @@
+# blatap
+
+blatap is an 8-bit dual-resistor-string voltage DAC for IHP SG13G2. It biases the varactors that tune the
+continuous-time equalizer of an optical receiver. The output runs from 0.3 V to 1.5 V in 4.6875 mV steps
+(0.3 V + code x 1 LSB), stays monotonic, and drives 5 pF in parallel with 1 MOhm. A fast mode serves training
+sweeps and a low-power mode serves static hold. It runs from one VDD of 3.0 to 3.6 V over -40 to 105 C, with
+sg13_hv devices, rppd resistors and MIM capacitors only.
+
+Odd coarse taps reach one isolation buffer and even taps the other, so the tap shared by two adjacent segments
+never changes buffer when the code crosses between them. The fine string between the two buffers is read in the
+opposite direction on odd segments, by XOR gates on the fine code.
+
+```
+VREFH ─┬─ coarse string ─┬─ odd tree  (T1, T3 .. T15; k3..k1) ──────────── AO ─ [iso O] ─ VO ─┐
+       │  16 x 7.6 kOhm  │                                                                    │ fine string
+VREFL ─┘  dummy ends     └─ even tree (T0, T2 .. T16; leaf by k0, k3..k1) ─ AE ─ [iso E] ─ VE ─┤ 16 x 10 kOhm
+                                                                                              │ F0 = VE .. F16 = VO
+D7..D0, FAST, EN ─ [decoder: both phases, g = f xor k0] ─ fine tree (leaf by k0, g3..g0) ── FI ─ [output buffer] ─ VOUT
+IBIAS ─ [bias: one current per amplifier, x1 fast, x1/5 low-power, off with EN low]
+```
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V, 0 V | the only supply; the substrate is VSS |
+| VREFL, VREFH | input | 0.3 V, 1.5 V | ends of the coarse string (VREFH sources about 10 uA) |
+| IBIAS | input | about 0.8 V | 5 uA into a diode-connected NMOS |
+| D7..D0 | input | 0 or VDD | code; D7..D4 is the segment k, D3..D0 the fine step f |
+| FAST | input | 0 or VDD | high for fast mode |
+| EN | input | 0 or VDD | low turns every bias off and pulls VOUT to VSS |
+| VOUT | output | 0.3 to 1.5 V | DAC output |
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), from the sign-off run that CI makes,
+`signoff run signoff/blatap.toml`, on 2026-12-24 (run folder `build/full3`). Each is the worst over the four
+corners (tt; ss at 3.0 V and -40 C; ss at 3.0 V and 105 C; ff at 3.6 V and -40 C), over both speeds where the
+row has them, and over eight fixed-seed mismatch samples for the static rows.
+
+| row | figure | limit | worst | where | source |
+|---|---|---|---|---|---|
+| dnl | \|DNL\| | <= 0.5 LSB | 0.031 LSB | ss_hot, low-power, sample 3 | schematic |
+| inl | \|INL\|, endpoint fit | <= 1 LSB (stretch 0.5) | 0.370 LSB | ss_hot, low-power, sample 2 | schematic |
+| monotonic | smallest step | >= 0 LSB | 0.969 LSB | ss_hot, low-power, sample 3 | schematic |
+| zero_code | \|VOUT(0) - 0.3 V\| | <= 20 mV | 9.35 mV | ss_hot, fast, sample 7 | schematic |
+| settle_fast | settling 0-255-0, fast | <= 2 us | 0.905 us | ss_hot | schematic |
+| settle_lp | settling 0-255-0, low-power | <= 20 us | 4.48 us | ss_hot | schematic |
+| psrr_10k | supply rejection, 10 kHz | >= 45 dB | 55.7 dB | ss_hot | schematic |
+| psrr_1m | supply rejection, 1 MHz | >= 20 dB | 31.8 dB | ff_cold | schematic |
+| current_fast | current, fast | <= 170 uA | 92.9 uA | tt | schematic |
+| current_lp | current, low-power | <= 60 uA | 30.3 uA | tt | schematic |
+| pm_iso | phase margin, isolation buffers | >= 55 deg | 72.2 deg | ff_cold, low-power, E at code 127 | schematic |
+| pm_out | phase margin, output buffer | >= 55 deg | 68.2 deg | ff_cold, fast, code 248 | schematic |
+| function_tt | whole-circuit error, tt | <= 20 mV | 0.39 mV | tt | schematic |
+| function | whole-circuit error | <= 20 mV | 0.50 mV | ss_hot | schematic |
+| disturb | disturbance, 50 mV 10 MHz on VDD (stretch) | <= 1 LSB | 0.756 LSB | ff_cold | schematic |
+| model_settle | model settling against transistors | <= 15 % | not measured | model not built | pending |
+| model_static | model static output against transistors | <= 0.5 LSB | not measured | model not built | pending |
+
+In the same run the planted decoder fault (`tests/faults/dec_xor_phase.patch`, the XOR of fine bit 3 with k0
+in the wrong phase) turned function_tt from met to missed.
+
+The isolation and output buffers have their own benches, `iso_block` and `obuf_block`. Their figures at the
+four corners are in `doc/block_runs.md` (`make blocks`, schematic).
+
+## Not built yet
+
+The real-number model and its bench, the drawn core with its extraction, two of the three planted faults, the
+yield and sweep targets, the datasheet and the runs at the range crossings are not built. Every such part, and
+every design share that is missed, is listed in `signoff/pending`, which CI prints.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| `circuits/` | one subcircuit a file; `blatap_core` and `blatap` are the upper netlists |
+| `benches/` | plain ngspice decks, one per figure group, and `fixture.inc` for the whole DAC |
+| `measure/` | DNL, INL and settling from the decks' data files, run as post scripts |
+| `scripts/` | generators of the regular netlists (trees, decoder) and of the function deck |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of `measure/`, their cases, and the planted fault patches |
+| `doc/` | design review table, design failures, block runs |
+
+The trees, the decoder, the function deck and the settle stimulus are written by scripts in `scripts/`, and each
+says so in its first lines. Every other netlist is written by hand.
+
+Both amplifiers carry an inverting-input port FB beside the ports of the plan. `blatap_core` and `blatap` tie FB
+to OUT, and the stability bench opens each loop at that wire with its real loads in place.
+
+## Tools
+
+- ngspice 45, with the PDK's OSDI models under `$PDK_ROOT/ihp-sg13g2`
+- `signoff`, the project's sign-off tool. It is needed for every bench. Its last line decides, and only
+  SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+- Python 3 with NumPy, GNU make and patch
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make` | simulates the whole DAC at tt (every bench, linearity with two mismatch samples) and prints the figures |
+| `make test` | checks the generated files, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make blocks` | runs the buffer benches at the four corners and rewrites `doc/block_runs.md` |
+
+CI runs `.ci/run`, which installs what is missing, calls `make test` and prints `signoff/pending`.
