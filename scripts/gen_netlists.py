@@ -44,6 +44,16 @@ class Tree:
             outputs.append(out)
         return outputs
 
+    def shifted_leaves(self, taps):
+        """Leaf level: tap i when k0 is low, tap i + 1 when it is high."""
+        leaves = []
+        for i in range(len(taps) - 1):
+            leaf = f"L{i}"
+            self.mux(taps[i], taps[i + 1], "K0", leaf)
+            leaves.append(leaf)
+        self.loads.extend(leaves)
+        return leaves
+
     def tree(self, inputs, selects, output):
         nodes = inputs
         for depth, select in enumerate(selects):
@@ -83,13 +93,7 @@ def even_tree():
     taps = [f"T{2 * j}" for j in range(9)]
     tree = Tree("blatap_ctree_even", taps + select_ports(["K0", "K1", "K2", "K3"]) + ["AE", "VDD", "VSS"],
                 "even coarse taps, leaf T(2j) or T(2j+2) by k0, then j = k3 k2 k1, to the buffer E")
-    leaves = []
-    for j in range(8):
-        leaf = f"L{j}"
-        tree.mux(taps[j], taps[j + 1], "K0", leaf)
-        leaves.append(leaf)
-    tree.loads.extend(leaves)
-    tree.tree(leaves, ["K1", "K2", "K3"], "AE")
+    tree.tree(tree.shifted_leaves(taps), ["K1", "K2", "K3"], "AE")
     return tree
 
 
@@ -97,13 +101,7 @@ def fine_tree():
     taps = [f"F{i}" for i in range(17)]
     tree = Tree("blatap_ftree", taps + select_ports(["G0", "G1", "G2", "G3"]) + select_ports(["K0"]) + ["FI", "VDD", "VSS"],
                 "fine taps, leaf F(g) or F(g+1) by k0, then g = g3 g2 g1 g0, to the output buffer")
-    leaves = []
-    for g in range(16):
-        leaf = f"L{g}"
-        tree.mux(taps[g], taps[g + 1], "K0", leaf)
-        leaves.append(leaf)
-    tree.loads.extend(leaves)
-    tree.tree(leaves, ["G0", "G1", "G2", "G3"], "FI")
+    tree.tree(tree.shifted_leaves(taps), ["G0", "G1", "G2", "G3"], "FI")
     return tree
 
 
