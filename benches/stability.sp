@@ -36,28 +36,19 @@ VEN sen 0 {vdd}
 VFAST sfast 0 {speed*vdd}
 RFAST sfast fast 500
 REN sen en 500
-VD0 d0 0 0
-VD1 d1 0 0
-VD2 d2 0 0
-VD3 d3 0 0
-VD4 d4 0 0
-VD5 d5 0 0
-VD6 d6 0 0
-VD7 d7 0 0
+RD0 sd0 d0 500
+RD1 sd1 d1 500
+RD2 sd2 d2 500
+RD3 sd3 d3 500
+RD4 sd4 d4 500
+RD5 sd5 d5 500
+RD6 sd6 d6 500
+RD7 sd7 d7 500
+.include $ROOT/benches/code_pins.inc
 
 .control
 * Vectors made before the first analysis live in the constant plot and outlive every later run.
-let high = 0
 let code = 0
-let bits = 0
-let b0 = 0
-let b1 = 0
-let b2 = 0
-let b3 = 0
-let b4 = 0
-let b5 = 0
-let b6 = 0
-let b7 = 0
 let case = 0
 let loop = 0
 let pm = 0
@@ -69,35 +60,10 @@ let out_pm_deg = 360
 * 248 (40 kOhm fine-tree source) and 255
 compose codes values 255 127 0 143 0 248 255
 compose loops values 1 1 2 2 3 3 3
-op
-let high = v(vdd)
 while case < 7
   let code = codes[case]
   let loop = loops[case]
-  let bits = code
-  let b0 = high*(bits - 2*floor(bits/2))
-  let bits = floor(bits/2)
-  let b1 = high*(bits - 2*floor(bits/2))
-  let bits = floor(bits/2)
-  let b2 = high*(bits - 2*floor(bits/2))
-  let bits = floor(bits/2)
-  let b3 = high*(bits - 2*floor(bits/2))
-  let bits = floor(bits/2)
-  let b4 = high*(bits - 2*floor(bits/2))
-  let bits = floor(bits/2)
-  let b5 = high*(bits - 2*floor(bits/2))
-  let bits = floor(bits/2)
-  let b6 = high*(bits - 2*floor(bits/2))
-  let bits = floor(bits/2)
-  let b7 = high*(bits - 2*floor(bits/2))
-  alter vd0 dc = $&b0
-  alter vd1 dc = $&b1
-  alter vd2 dc = $&b2
-  alter vd3 dc = $&b3
-  alter vd4 dc = $&b4
-  alter vd5 dc = $&b5
-  alter vd6 dc = $&b6
-  alter vd7 dc = $&b7
+  alter vcode dc = $&code
   alter vinje acmag = 0
   alter vinjo acmag = 0
   alter vinju acmag = 0
