@@ -1,15 +1,12 @@
 blatap loop gain of each amplifier, loops opened in place
-* The netlist of blatap and blatap_core is repeated here with a series source in each feedback wire, because
-* those netlists close the loops inside. Every load stays as in the top level.
+.include $ROOT/circuits/blatap_core.spice
+* The netlist of blatap is repeated here with a series source in each feedback wire, because blatap closes the
+* loops inside. The core is the same subcircuit as in blatap, and every load stays as in the top level.
 
 XDEC d0 d1 d2 d3 d4 d5 d6 d7 fast en K0 K0B K1 K1B K2 K2B K3 K3B G0 G0B G1 G1B G2 G2B G3 G3B
 + FS FSB ON ONB vdd 0 blatap_dec
 XBIAS ibias FS FSB ON ONB IBE IBO IBOUT vdd 0 blatap_bias
-XSTR vrefl T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 vrefh 0 blatap_cstring
-XODD T1 T3 T5 T7 T9 T11 T13 T15 K1 K1B K2 K2B K3 K3B AO vdd 0 blatap_ctree_odd
-XISOO AO FBO VO IBO vdd 0 blatap_iso
-XEVEN vrefl T2 T4 T6 T8 T10 T12 T14 vrefh K0 K0B K1 K1B K2 K2B K3 K3B AE vdd 0 blatap_ctree_even
-XISOE AE FBE VE IBE vdd 0 blatap_iso
+XCORE vrefl vrefh K0 K0B K1 K1B K2 K2B K3 K3B IBE IBO FBE FBO VE VO vdd 0 blatap_core
 XFSTR VE F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 VO 0 blatap_fstring
 XFTREE VE F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 VO G0 G0B G1 G1B G2 G2B G3 G3B K0 K0B FI
 + vdd 0 blatap_ftree

@@ -3,9 +3,9 @@ import os
 import sys
 from pathlib import Path
 
-from measure import MeasureError, linearity, settle
+from measure import MeasureError, core, linearity, settle
 
-BENCHES = {"linearity": linearity, "settle": settle}
+BENCHES = {"core": core, "linearity": linearity, "settle": settle}
 
 
 def main(arguments):

@@ -47,6 +47,12 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(figures["fast_us"], 0.748, delta=0.005)
         self.assertAlmostEqual(figures["lp_us"], 3.74, delta=0.03)
 
+    def test_core(self):
+        figures = self.figures("core", "core_worst_last")
+        self.assertEqual(list(figures), ["tap_inl_lsb", "tap_inl_signed_lsb", "tap_inl_tap", "lsb_mv"])
+        self.assertAlmostEqual(figures["tap_inl_lsb"], 0.4, delta=1e-5)
+        self.assertEqual(figures["tap_inl_tap"], 12)
+
 
 class Failures(unittest.TestCase):
     def assertFails(self, bench, folder):
@@ -65,10 +71,13 @@ class Failures(unittest.TestCase):
                      "settle_time_backwards"):
             with self.subTest(case):
                 self.assertFails("settle", CASES / case)
+        for case in ("core_missing_segment", "core_garbled", "core_inverted", "core_comment_only"):
+            with self.subTest(case):
+                self.assertFails("core", CASES / case)
 
     def test_missing_and_empty_files(self):
         with tempfile.TemporaryDirectory() as folder:
-            for bench in ("linearity", "settle"):
+            for bench in ("core", "linearity", "settle"):
                 self.assertFails(bench, folder)
                 (Path(folder) / f"{bench}.txt").write_text("")
                 self.assertFails(bench, folder)

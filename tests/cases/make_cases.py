@@ -174,9 +174,53 @@ def settle_cases():
     }
 
 
+# CORE TAPS
+
+TAP_LSB = 1.2 / 256
+
+
+def tap_rows(error=lambda tap: 0.0, gain=1.0, offset=0.0, only=None):
+    """K VE VO for segments 0 to 15; error(tap) in LSB, or only on the reading named by only = (k, output)."""
+    def volts(tap, k, output):
+        off = error(tap) if only is None or only == (k, output) else 0.0
+        return 0.3 + offset + (16 * tap + off) * TAP_LSB * gain
+
+    rows = []
+    for k in range(16):
+        even, odd = (k, k + 1) if k % 2 == 0 else (k + 1, k)
+        rows.append(f"{k} {volts(even, k, 've'):.10g} {volts(odd, k, 'vo'):.10g}")
+    return rows
+
+
+def core_cases():
+    ideal = tap_rows()
+
+    def two(first, second):
+        return tap_rows(lambda tap: {3: first, 12: second}.get(tap, 0.0))
+
+    return {
+        "core_ideal": ("taps on the line", ideal),
+        "core_gain_offset": ("taps on a line with 3 % gain error and 8 mV offset",
+                             tap_rows(gain=1.03, offset=0.008)),
+        "core_tap_high": ("T5 0.3 LSB high in both readings", tap_rows(lambda tap: 0.3 if tap == 5 else 0.0)),
+        "core_one_reading": ("T6 0.35 LSB low at VE of segment 5 only",
+                             tap_rows(lambda tap: -0.35 if tap == 6 else 0.0, only=(5, "ve"))),
+        "core_worst_first": ("T3 0.4 LSB high, T12 0.25 LSB low", two(0.4, -0.25)),
+        "core_worst_last": ("T3 0.25 LSB high, T12 0.4 LSB low", two(0.25, -0.4)),
+        "core_missing_segment": ("segment 9 left out", ideal[:9] + ideal[10:]),
+        "core_out_of_order": ("segments 4 and 5 in reverse order", ideal[:4] + [ideal[5], ideal[4]] + ideal[6:]),
+        "core_short_row": ("VO of segment 7 left out", ideal[:7] + [" ".join(ideal[7].split()[:2])] + ideal[8:]),
+        "core_garbled": ("letter O in place of a zero in VE of segment 8",
+                         ideal[:8] + [f"8 0.9O0 {ideal[8].split()[2]}"] + ideal[9:]),
+        "core_inverted": ("T16 below T0", tap_rows(gain=-1.0, offset=1.2)),
+        "core_comment_only": ("no data", []),
+    }
+
+
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
-    for file_name, cases in (("linearity.txt", linearity_cases()), ("settle.txt", settle_cases())):
+    for file_name, cases in (("linearity.txt", linearity_cases()), ("settle.txt", settle_cases()),
+                             ("core.txt", core_cases())):
         for case, (about, lines) in cases.items():
             (folder / case).mkdir(parents=True, exist_ok=True)
             (folder / case / file_name).write_text("\n".join([GENERATED, f"# {about}"] + lines) + "\n")
