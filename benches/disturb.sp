@@ -1,5 +1,6 @@
 blatap output disturbance from a 50 mV 10 MHz square wave on VDD
 .include $ROOT/circuits/blatap_core.spice
+.include $ROOT/circuits/blatap_coarse.spice
 .include $ROOT/circuits/blatap.spice
 .include $ROOT/benches/fixture.inc
 

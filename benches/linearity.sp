@@ -1,5 +1,6 @@
 blatap static transfer over all 256 codes
 .include $ROOT/circuits/blatap_core.spice
+.include $ROOT/circuits/blatap_coarse.spice
 .include $ROOT/circuits/blatap.spice
 .include $ROOT/benches/fixture.inc
 

@@ -1,5 +1,6 @@
 blatap supply rejection at code 128, fast mode
 .include $ROOT/circuits/blatap_core.spice
+.include $ROOT/circuits/blatap_coarse.spice
 .include $ROOT/circuits/blatap.spice
 .include $ROOT/benches/fixture.inc
 

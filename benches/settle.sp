@@ -1,5 +1,6 @@
 blatap full-scale steps, fast then low-power
 .include $ROOT/circuits/blatap_core.spice
+.include $ROOT/circuits/blatap_coarse.spice
 .include $ROOT/circuits/blatap.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/settle_stimulus.inc

@@ -1,5 +1,6 @@
 blatap loop gain of each amplifier, loops opened in place
 .include $ROOT/circuits/blatap_core.spice
+.include $ROOT/circuits/blatap_coarse.spice
 * The netlist of blatap is repeated here with a series source in each feedback wire, because blatap closes the
 * loops inside. The core is the same subcircuit as in blatap, and every load stays as in the top level.
 

@@ -1,5 +1,6 @@
 blatap supply current in fast and low-power mode
 .include $ROOT/circuits/blatap_core.spice
+.include $ROOT/circuits/blatap_coarse.spice
 .include $ROOT/circuits/blatap.spice
 .include $ROOT/benches/fixture.inc
 

@@ -16,14 +16,23 @@ def junction(width):
     return f"as={area:.3f}p ad={area:.3f}p ps={perimeter:.2f}u pd={perimeter:.2f}u"
 
 
+# CLOSED-GATE RESISTANCE
+# Swept on one path of the odd tree at tt, ss_cold, ss_hot, ff_cold, and at ff, sf and fs with 3.0 V (sf and fs
+# at -40 C and 105 C, ff at 105 C). The fine tree keeps its own note.
+GATE_SWEPT = "closed gate 1.1 to 4.9 kOhm over 0.3 to 1.5 V, the top at ss, 3.0 V, 105 C"
+GATE_FINE = "under 2 kOhm a gate over 0.3 to 1.5 V"
+
+
 class Tree:
-    def __init__(self, name, ports, comment):
+    def __init__(self, name, ports, comment, gate_note, wire_loads):
         self.name = name
         self.ports = ports
         self.lines = []
         self.count = 0
         self.loads = []
         self.comment = comment
+        self.gate_note = gate_note
+        self.wire_loads = wire_loads
 
     def gate(self, a, b, on, off):
         """Transmission gate between a and b, closed when on is high and off is low."""
@@ -67,12 +76,13 @@ class Tree:
                f".subckt {self.name} {' '.join(self.ports)}",
                "",
                f"* SWITCHES",
-               f"* nmos w {NMOS_W}u l {NMOS_L}u and pmos w {PMOS_W}u l {PMOS_L}u: under 2 kOhm a gate over 0.3 to 1.5 V"]
+               f"* nmos w {NMOS_W}u l {NMOS_L}u and pmos w {PMOS_W}u l {PMOS_L}u: {self.gate_note}"]
         out += self.lines
-        out += ["", "* WIRE LOAD", "* estimated wire load, tree nodes and output run"]
-        for i, node in enumerate(self.loads):
-            load = OUT_LOAD_F if i == len(self.loads) - 1 else NODE_LOAD_F
-            out.append(f"Cw{i + 1} {node} VSS {load}f")
+        if self.wire_loads:
+            out += ["", "* WIRE LOAD", "* estimated wire load, tree nodes and output run"]
+            for i, node in enumerate(self.loads):
+                load = OUT_LOAD_F if i == len(self.loads) - 1 else NODE_LOAD_F
+                out.append(f"Cw{i + 1} {node} VSS {load}f")
         out.append(".ends")
         return "\n".join(out) + "\n"
 
@@ -84,7 +94,7 @@ def select_ports(names):
 def odd_tree():
     taps = [f"T{2 * j + 1}" for j in range(8)]
     tree = Tree("blatap_ctree_odd", taps + select_ports(["K1", "K2", "K3"]) + ["AO", "VDD", "VSS"],
-                "odd coarse taps T(2j+1), j = k3 k2 k1, to the buffer O")
+                "odd coarse taps T(2j+1), j = k3 k2 k1, to the buffer O", GATE_SWEPT, wire_loads=False)
     tree.tree(taps, ["K1", "K2", "K3"], "AO")
     return tree
 
@@ -92,7 +102,8 @@ def odd_tree():
 def even_tree():
     taps = [f"T{2 * j}" for j in range(9)]
     tree = Tree("blatap_ctree_even", taps + select_ports(["K0", "K1", "K2", "K3"]) + ["AE", "VDD", "VSS"],
-                "even coarse taps, leaf T(2j) or T(2j+2) by k0, then j = k3 k2 k1, to the buffer E")
+                "even coarse taps, leaf T(2j) or T(2j+2) by k0, then j = k3 k2 k1, to the buffer E", GATE_SWEPT,
+                wire_loads=False)
     tree.tree(tree.shifted_leaves(taps), ["K1", "K2", "K3"], "AE")
     return tree
 
@@ -100,7 +111,8 @@ def even_tree():
 def fine_tree():
     taps = [f"F{i}" for i in range(17)]
     tree = Tree("blatap_ftree", taps + select_ports(["G0", "G1", "G2", "G3"]) + select_ports(["K0"]) + ["FI", "VDD", "VSS"],
-                "fine taps, leaf F(g) or F(g+1) by k0, then g = g3 g2 g1 g0, to the output buffer")
+                "fine taps, leaf F(g) or F(g+1) by k0, then g = g3 g2 g1 g0, to the output buffer", GATE_FINE,
+                wire_loads=True)
     tree.tree(tree.shifted_leaves(taps), ["G0", "G1", "G2", "G3"], "FI")
     return tree
 

@@ -1,0 +1,454 @@
+# STRING PLACEMENT
+# The 32 units stand in two rows, A above B, with a dummy at positions 0 and 17 of each row. Segment k
+# (1 to 16) is unit A(k) in series with unit B(17 - k):
+#
+#   segment  1  2  3  4  5  6  7  8  9 10 11 12 13 14 15 16
+#   row A    1  2  3  4  5  6  7  8  9 10 11 12 13 14 15 16
+#   row B   16 15 14 13 12 11 10  9  8  7  6  5  4  3  2  1
+#
+# A gradient along the rows adds g k to A(k) and g (17 - k) to B(17 - k), so 17 g to every segment, and a
+# gradient across the rows adds the same to every segment because each has one unit in each row. Both only
+# scale the string, which the endpoint fit removes. The link of segment k runs in the channel between the
+# rows from the lower head of A(k) to the upper head of B(17 - k). The taps sit on the outer heads: even taps
+# on row A (T2 i between A(2 i) and A(2 i + 1), T0 on A(1), T16 on A(16)), odd taps on row B (T(2 i + 1)
+# between B(15 - 2 i) and B(16 - 2 i)), so the even tree is drawn above the string and the odd tree below.
+#
+# LINK RESISTANCE
+# Every link has the same length of Metal1 (the channel height) and the same two Via1 cuts. Only its Metal2 run
+# differs, 0.4 um wide and |17 - 2 k| p + 0.76 um long for k up to 8 and |17 - 2 k| p - 0.76 um above,
+# with p = 2 um: 30.8 um for segment 1, 2.8 um for segment 8, 1.2 um for segment 9, 29.2 um for segment 16.
+# Metal2 is taken at 103 mOhm/sq, the high corner in $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech
+# (variants (hrhc),(hrlc), "resist (allm2)/metal2 103" in mOhm/sq, 88 typical), so the runs add 7.9 Ohm to
+# segment 1, 0.7 Ohm to segment 8 and 0.3 Ohm to segment 9, a V about mid-scale. Tap n then leaves the line
+# through T0 and T16 by I (sum of r(k) to n - n/16 sum of all r(k)), which with the string's 9.8 uA is at
+# most 0.019 LSB (near T4 and T12, 1 LSB = 4.6875 mV), or 0.021 LSB with the rppd at its low corner (234 Ohm/sq,
+# more current). Magic's resistance extraction of this cell (typical metal) gives 0.019 LSB at tt and
+# 0.021 LSB at ff_cold. The tap jumpers carry the string current between neighbouring heads over 0.84 um of
+# Metal1 (about 0.3 Ohm, the same at every tap), and the wires from the taps to the trees carry no DC current.
+#
+# SWITCH ROWS
+# Each tree is a stack of rows of transmission gates on the 2 um grid of the string: in the even tree a k0
+# row, a k1 row and a row that holds the k2 and k3 gates, in the odd tree a k1 row and a k2 and k3 row. The
+# nodes of a row sit between its switches, the NMOS and PMOS of a gate share a column, and mirrored rows share
+# a well or a substrate strip. In the last row a Metal3 jumper takes each k2 output over an input node to its
+# k3 gate in the middle. The select lines run on Metal3 in the channels between rows and meet a Metal2 bus on
+# the left, the gate stubs and the risers between rows run on Metal2, and the node bars on Metal1. Metal4 is
+# not used.
+
+namespace eval coarse {
+    variable pitch 2.0
+    variable unit_x 7.0         ;# x of the dummy A(0)
+    variable head 9.18          ;# half length of a unit with its heads
+    variable track_pitch 0.65
+    variable row_gap 2.95       ;# NMOS to PMOS centre in one gate column
+    variable bus_x {1.4 1.95 2.5 3.05 3.6 4.15 4.7 5.25}
+    variable bus_names {K0 K0B K1 K1B K2 K2B K3 K3B}
+}
+
+# PRIMITIVES
+proc coarse::via1 {x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc coarse::via2 {x y} {
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# vertical Metal2
+proc coarse::run {x y1 y2} {
+    rect m2 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
+}
+
+# Metal3 between two Metal1 points of one row, over the nodes between them
+proc coarse::jumper {x1 x2 y} {
+    foreach x [list $x1 $x2] {
+        via1 $x $y
+        via2 $x $y
+        rect m2 [expr {$x - 0.15}] [expr {$y - 0.26}] [expr {$x + 0.15}] [expr {$y + 0.26}]
+    }
+    rect m3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+}
+
+# vertical Metal2 between two Metal1 points
+proc coarse::riser {x y1 y2} {
+    via1 $x $y1
+    via1 $x $y2
+    run $x $y1 $y2
+}
+
+# substrate or well tie strip, centred on y
+proc coarse::tie {kind x1 x2 y} {
+    if {$kind eq "p"} {
+        set diff hvpsd
+        set cont hvpsc
+    } else {
+        set diff hvnsd
+        set cont hvnsc
+    }
+    rect $diff $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+    rect m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect $cont [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
+}
+
+proc coarse::node_x {n} {
+    variable unit_x
+    variable pitch
+    return [expr {$unit_x + ($n + 0.5) * $pitch}]
+}
+
+proc coarse::unit_xpos {k} {
+    variable unit_x
+    variable pitch
+    return [expr {$unit_x + $k * $pitch}]
+}
+
+# TRANSMISSION GATE
+# NMOS at (x, yn), PMOS at (x, yp), each with its gate contact on the side away from the other. The left
+# and right terminals are bussed on Metal1 to the nodes at xl and xr, which join NMOS and PMOS there.
+# Gate stubs go on Metal2 to the select lines at ny and py.
+proc coarse::gate {name x yn yp xl xr ny py} {
+    if {$yn > $yp} {
+        set sn 1
+        set sp -1
+        place sg13_hv_nmos XMN$name $x $yn w 1.0 l 0.45 nf 1 guard 0 topc 1 botc 0
+        place sg13_hv_pmos XMP$name $x $yp w 2.0 l 0.4 nf 1 guard 0 topc 0 botc 1
+    } else {
+        set sn -1
+        set sp 1
+        place sg13_hv_nmos XMN$name $x $yn w 1.0 l 0.45 nf 1 guard 0 topc 0 botc 1
+        place sg13_hv_pmos XMP$name $x $yp w 2.0 l 0.4 nf 1 guard 0 topc 1 botc 0
+    }
+
+    # node bars, 0.4 um tall across the contact strips
+    set bn [expr {$yn - $sn * 0.095}]
+    set bp [expr {$yp - $sp * 0.095}]
+    foreach y [list $bn $bp] inner {0.265 0.26} {
+        rect m1 [expr {$xl - 0.2}] [expr {$y - 0.2}] [expr {$x - $inner}] [expr {$y + 0.2}]
+        rect m1 [expr {$x + $inner}] [expr {$y - 0.2}] [expr {$xr + 0.2}] [expr {$y + 0.2}]
+    }
+    foreach xn [list $xl $xr] {
+        rect m1 [expr {$xn - 0.2}] [expr {min($bn, $bp) - 0.2}] [expr {$xn + 0.2}] [expr {max($bn, $bp) + 0.2}]
+    }
+
+    # gate stubs
+    set from [expr {$yn + $sn * 0.6}]
+    rect m2 [expr {$x - 0.115}] [expr {min($from, $ny)}] [expr {$x + 0.115}] [expr {max($from, $ny)}]
+    via2 $x $ny
+    set from [expr {$yp + $sp * 1.1}]
+    rect m2 [expr {$x - 0.13}] [expr {min($from, $py)}] [expr {$x + 0.13}] [expr {max($from, $py)}]
+    via2 $x $py
+}
+
+# node bar centre of a row's NMOS or PMOS, as coarse::gate draws it
+proc coarse::bar_y {yn yp kind} {
+    if {$yn > $yp} {
+        set sn 1
+    } else {
+        set sn -1
+    }
+    if {$kind eq "n"} {
+        return [expr {$yn - $sn * 0.095}]
+    }
+    return [expr {$yp + $sn * 0.095}]
+}
+
+# STRING
+# Rows centred on yb (B) and ya (A). The taps leave on Metal2 from the node grid at ya + 9.04 (even) and
+# yb - 9.04 (odd).
+proc coarse::resistors {yb ya} {
+    variable head
+    variable track_pitch
+
+    # units
+    for {set k 0} {$k <= 17} {incr k} {
+        set x [unit_xpos $k]
+        if {$k == 0 || $k == 17} {
+            set a XRD[expr {$k == 0 ? 1 : 2}]
+            set b XRD[expr {$k == 0 ? 3 : 4}]
+        } else {
+            set a XR${k}A
+            set b XR[expr {17 - $k}]B
+        }
+        place rppd $a $x $ya w 1.2 l 17.5 bar 0 guard 0
+        place rppd $b $x $yb w 1.2 l 17.5 bar 0 guard 0
+    }
+
+    # links, segment k on track k - 1 of the channel
+    set first [expr {$yb + 9.675}]
+    for {set k 1} {$k <= 16} {incr k} {
+        set y [expr {$first + ($k - 1) * $track_pitch}]
+        set xa [expr {[unit_xpos $k] - 0.38}]
+        set xb [expr {[unit_xpos [expr {17 - $k}]] + 0.38}]
+        rect m1 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$xa + 0.2}] [expr {$ya - 8.9}]
+        rect m1 [expr {$xb - 0.2}] [expr {$yb + 8.9}] [expr {$xb + 0.2}] [expr {$y + 0.2}]
+        rect m2 [expr {min($xa, $xb) - 0.2}] [expr {$y - 0.2}] [expr {max($xa, $xb) + 0.2}] [expr {$y + 0.2}]
+        rect via1 [expr {$xa - 0.1}] [expr {$y - 0.1}] [expr {$xa + 0.1}] [expr {$y + 0.1}]
+        rect via1 [expr {$xb - 0.1}] [expr {$y - 0.1}] [expr {$xb + 0.1}] [expr {$y + 0.1}]
+    }
+
+    # tap jumpers
+    for {set i 1} {$i <= 7} {incr i} {
+        set x1 [unit_xpos [expr {2 * $i}]]
+        rect m1 $x1 [expr {$ya + 8.845}] [expr {$x1 + 2.0}] [expr {$ya + 9.235}]
+        via1 [node_x [expr {2 * $i}]] [expr {$ya + 9.04}]
+    }
+    for {set i 0} {$i <= 7} {incr i} {
+        set x1 [unit_xpos [expr {15 - 2 * $i}]]
+        rect m1 $x1 [expr {$yb - 9.235}] [expr {$x1 + 2.0}] [expr {$yb - 8.845}]
+        via1 [node_x [expr {15 - 2 * $i}]] [expr {$yb - 9.04}]
+    }
+
+    # T0 and T16 step half a pitch out to the node grid
+    rect m2 [expr {[node_x 0] - 0.15}] [expr {$ya + 8.84}] [expr {[unit_xpos 1]}] [expr {$ya + 9.14}]
+    rect m2 [expr {[unit_xpos 16]}] [expr {$ya + 8.84}] [expr {[node_x 16] + 0.15}] [expr {$ya + 9.14}]
+
+    # guard ring
+    set left [expr {[unit_xpos 0] - 1.38}]
+    set right [expr {[unit_xpos 17] + 1.38}]
+    set bottom [expr {$yb - $head - 0.78}]
+    set top [expr {$ya + $head + 0.78}]
+    tie p [expr {$left - 0.18}] [expr {$right + 0.18}] $bottom
+    tie p [expr {$left - 0.18}] [expr {$right + 0.18}] $top
+    rect hvpsd [expr {$left - 0.18}] $bottom [expr {$left + 0.18}] $top
+    rect hvpsd [expr {$right - 0.18}] $bottom [expr {$right + 0.18}] $top
+    rect m1 [expr {$left - 0.15}] $bottom [expr {$left + 0.15}] $top
+    rect m1 [expr {$right - 0.15}] $bottom [expr {$right + 0.15}] $top
+    rect hvpsc [expr {$left - 0.08}] [expr {$bottom + 0.28}] [expr {$left + 0.08}] [expr {$top - 0.28}]
+    rect hvpsc [expr {$right - 0.08}] [expr {$bottom + 0.28}] [expr {$right + 0.08}] [expr {$top - 0.28}]
+
+    # dummies to the ring
+    foreach y [list $ya $yb] {
+        foreach s {1 -1} {
+            set y1 [expr {$y + $s * 8.845}]
+            set y2 [expr {$y + $s * 9.135}]
+            rect m1 [expr {$left - 0.15}] [expr {min($y1, $y2)}] [unit_xpos 0] [expr {max($y1, $y2)}]
+            rect m1 [unit_xpos 17] [expr {min($y1, $y2)}] [expr {$right + 0.15}] [expr {max($y1, $y2)}]
+        }
+    }
+}
+
+# SELECT LINE
+# Metal3 from the bus line of its signal to x2
+proc coarse::line {signal y x2} {
+    variable bus_x
+    variable bus_names
+    set xb [lindex $bus_x [lsearch -exact $bus_names $signal]]
+    rect m3 [expr {$xb - 0.15}] [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    via2 $xb $y
+    return $y
+}
+
+# TOP
+proc coarse_draw {} {
+    set gap $coarse::row_gap
+    load blatap_coarse
+    box -1000 -1000 1000 1000
+    select area
+    delete
+    box 0 0 0 0
+
+    # VERTICAL PLAN, BOTTOM UP
+    # f and e are the outer edges of the gate pads that face a channel
+    set f2 3.55
+    set yn2o [expr {$f2 + 0.77}]
+    set yp2o [expr {$yn2o + $gap}]
+    set f1 [expr {$yp2o + 1.27 + 3.7}]
+    set yp1o [expr {$f1 + 1.27}]
+    set yn1o [expr {$yp1o + $gap}]
+    set yb [expr {$yn1o + 1.6 + 9.96}]
+    set ya [expr {$yb + 29.1}]
+    set yn0 [expr {$ya + 9.96 + 1.6}]
+    set yp0 [expr {$yn0 + $gap}]
+    set e1 [expr {$yp0 + 1.27}]
+    set yp1 [expr {$e1 + 2.5 + 1.27}]
+    set yn1 [expr {$yp1 + $gap}]
+    set e2 [expr {$yn1 + 0.77}]
+    set yn2 [expr {$e2 + 3.7 + 0.77}]
+    set yp2 [expr {$yn2 + $gap}]
+    set e3 [expr {$yp2 + 1.27}]
+    set top [expr {$e3 + 3.55}]
+
+    coarse::resistors $yb $ya
+
+    # SELECT LINES
+    # the lines nearest a row serve it
+    set xend [expr {[coarse::node_x 16] + 0.5}]
+    foreach {row kind signal y} [list \
+        e0 n K0B [expr {$yn0 - 1.12}] e0 n K0 [expr {$yn0 - 1.72}] \
+        e0 p K0 [expr {$e1 + 0.35}] e0 p K0B [expr {$e1 + 0.95}] \
+        e1 p K1B [expr {$e1 + 2.15}] e1 p K1 [expr {$e1 + 1.55}] \
+        e1 n K1 [expr {$e2 + 0.35}] e1 n K1B [expr {$e2 + 0.95}] \
+        e2 n K2B [expr {$e2 + 3.35}] e2 n K2 [expr {$e2 + 2.75}] \
+        e2 n K3B [expr {$e2 + 2.15}] e2 n K3 [expr {$e2 + 1.55}] \
+        e2 p K2 [expr {$e3 + 0.35}] e2 p K2B [expr {$e3 + 0.95}] \
+        e2 p K3 [expr {$e3 + 1.55}] e2 p K3B [expr {$e3 + 2.15}] \
+        o1 n K1B [expr {$yn1o + 1.12}] o1 n K1 [expr {$yn1o + 1.72}] \
+        o1 p K1 [expr {$f1 - 0.35}] o1 p K1B [expr {$f1 - 0.95}] \
+        o2 p K2B [expr {$f1 - 3.35}] o2 p K2 [expr {$f1 - 2.75}] \
+        o2 p K3B [expr {$f1 - 2.15}] o2 p K3 [expr {$f1 - 1.55}] \
+        o2 n K2 [expr {$f2 - 0.35}] o2 n K2B [expr {$f2 - 0.95}] \
+        o2 n K3 [expr {$f2 - 1.55}] o2 n K3B [expr {$f2 - 2.15}]] {
+        set lines($row,$kind,$signal) [coarse::line $signal $y $xend]
+    }
+
+    # EVEN TREE
+    # R0: T(c) or T(c + 2) to L(c / 2) by k0, nodes T0 L0 T2 L1 .. L7 T16
+    for {set c 0} {$c < 16} {incr c} {
+        set on [expr {$c % 2 ? "K0" : "K0B"}]
+        set off [expr {$c % 2 ? "K0B" : "K0"}]
+        coarse::gate E0_$c [coarse::unit_xpos [expr {$c + 1}]] $yn0 $yp0 \
+            [coarse::node_x $c] [coarse::node_x [expr {$c + 1}]] $lines(e0,n,$on) $lines(e0,p,$off)
+    }
+    # R1: L(2j), L(2j + 1) to N0_j at node 4j + 2
+    foreach c {1 2 5 6 9 10 13 14} {
+        set on [expr {$c % 4 == 1 ? "K1B" : "K1"}]
+        set off [expr {$c % 4 == 1 ? "K1" : "K1B"}]
+        coarse::gate E1_$c [coarse::unit_xpos [expr {$c + 1}]] $yn1 $yp1 \
+            [coarse::node_x $c] [coarse::node_x [expr {$c + 1}]] $lines(e1,n,$on) $lines(e1,p,$off)
+    }
+    # R2: N0 at nodes 2, 6, 10, 14 to N1_0 at 4 and N1_1 at 12, then N1_0 at 7 and N1_1 at 9 to AE at 8
+    foreach {n on off} {3 K2B K2 5 K2 K2B 11 K2B K2 13 K2 K2B} {
+        coarse::gate E2_$n [coarse::node_x $n] $yn2 $yp2 \
+            [coarse::node_x [expr {$n - 1}]] [coarse::node_x [expr {$n + 1}]] $lines(e2,n,$on) $lines(e2,p,$off)
+    }
+    foreach {c on off} {7 K3B K3 8 K3 K3B} {
+        coarse::gate E3_$c [coarse::unit_xpos [expr {$c + 1}]] $yn2 $yp2 \
+            [coarse::node_x $c] [coarse::node_x [expr {$c + 1}]] $lines(e2,n,$on) $lines(e2,p,$off)
+    }
+    set middle [expr {([coarse::bar_y $yn2 $yp2 n] + [coarse::bar_y $yn2 $yp2 p]) / 2.0}]
+    coarse::jumper [coarse::node_x 4] [coarse::node_x 7] $middle
+    coarse::jumper [coarse::node_x 9] [coarse::node_x 12] $middle
+
+    # taps up to R0, and risers between rows
+    set tap_even [expr {$ya + 9.04}]
+    for {set n 2} {$n <= 14} {incr n 2} {
+        coarse::riser [coarse::node_x $n] $tap_even [coarse::bar_y $yn0 $yp0 n]
+    }
+    foreach n {0 16} {
+        coarse::run [coarse::node_x $n] $tap_even [coarse::bar_y $yn0 $yp0 n]
+        coarse::via1 [coarse::node_x $n] [coarse::bar_y $yn0 $yp0 n]
+    }
+    for {set n 1} {$n <= 15} {incr n 2} {
+        coarse::riser [coarse::node_x $n] [coarse::bar_y $yn0 $yp0 p] [coarse::bar_y $yn1 $yp1 p]
+    }
+    foreach n {2 6 10 14} {
+        coarse::riser [coarse::node_x $n] [coarse::bar_y $yn1 $yp1 n] [coarse::bar_y $yn2 $yp2 n]
+    }
+
+    # ODD TREE
+    # R1: T(4j + 1) at node 15 - 4j and T(4j + 3) at 13 - 4j to N0_j at 14 - 4j
+    foreach c {14 13 10 9 6 5 2 1} {
+        set on [expr {$c % 4 == 2 ? "K1B" : "K1"}]
+        set off [expr {$c % 4 == 2 ? "K1" : "K1B"}]
+        coarse::gate O1_$c [coarse::unit_xpos [expr {$c + 1}]] $yn1o $yp1o \
+            [coarse::node_x $c] [coarse::node_x [expr {$c + 1}]] $lines(o1,n,$on) $lines(o1,p,$off)
+    }
+    # R2: N0 at nodes 14, 10, 6, 2 to N1_0 at 12 and N1_1 at 4, then N1_1 at 7 and N1_0 at 9 to AO at 8
+    foreach {n on off} {13 K2B K2 11 K2 K2B 5 K2B K2 3 K2 K2B} {
+        coarse::gate O2_$n [coarse::node_x $n] $yn2o $yp2o \
+            [coarse::node_x [expr {$n - 1}]] [coarse::node_x [expr {$n + 1}]] $lines(o2,n,$on) $lines(o2,p,$off)
+    }
+    foreach {c on off} {7 K3 K3B 8 K3B K3} {
+        coarse::gate O3_$c [coarse::unit_xpos [expr {$c + 1}]] $yn2o $yp2o \
+            [coarse::node_x $c] [coarse::node_x [expr {$c + 1}]] $lines(o2,n,$on) $lines(o2,p,$off)
+    }
+    set middle [expr {([coarse::bar_y $yn2o $yp2o n] + [coarse::bar_y $yn2o $yp2o p]) / 2.0}]
+    coarse::jumper [coarse::node_x 4] [coarse::node_x 7] $middle
+    coarse::jumper [coarse::node_x 9] [coarse::node_x 12] $middle
+
+    set tap_odd [expr {$yb - 9.04}]
+    for {set n 1} {$n <= 15} {incr n 2} {
+        coarse::riser [coarse::node_x $n] $tap_odd [coarse::bar_y $yn1o $yp1o n]
+    }
+    foreach n {2 6 10 14} {
+        coarse::riser [coarse::node_x $n] [coarse::bar_y $yn1o $yp1o p] [coarse::bar_y $yn2o $yp2o p]
+    }
+
+    # WELLS AND TIES
+    # The substrate strap lies on the right side of the string's ring.
+    set wl [expr {[coarse::unit_xpos 0] + 0.5}]
+    set wr [expr {[coarse::unit_xpos 17] - 0.5}]
+    set strap_vss [expr {[coarse::unit_xpos 17] + 1.38}]
+    set strap_vdd [expr {$strap_vss + 1.2}]
+    foreach {y1 y2 tie} [list \
+        [expr {$yp0 - 1.715}] [expr {$yp1 + 1.715}] [expr {$e1 + 1.25}] \
+        [expr {$yp2 - 1.715}] [expr {$e3 + 2.05}] [expr {$e3 + 1.25}] \
+        [expr {$yp2o - 1.715}] [expr {$yp1o + 1.715}] [expr {$f1 - 1.25}]] {
+        rect nwell $wl $y1 $wr $y2
+        coarse::tie n [expr {$wl + 0.62}] [expr {$wr - 0.62}] $tie
+        rect m1 [expr {$wr - 0.62}] [expr {$tie - 0.15}] [expr {$strap_vdd + 0.4}] [expr {$tie + 0.15}]
+        coarse::via1 $strap_vdd $tie
+    }
+    foreach tie [list [expr {$e2 + 1.25}] [expr {$f2 - 1.25}]] {
+        coarse::tie p $wl $wr $tie
+        rect m1 $wr [expr {$tie - 0.15}] [expr {$strap_vss + 0.4}] [expr {$tie + 0.15}]
+        coarse::via1 $strap_vss $tie
+    }
+    for {set y [expr {$yb - 9.0}]} {$y < $ya + 9.5} {set y [expr {$y + 6.0}]} {
+        coarse::via1 $strap_vss $y
+    }
+    rect m2 [expr {$strap_vss - 0.4}] 0 [expr {$strap_vss + 0.4}] $top
+    rect m2 [expr {$strap_vdd - 0.4}] 0 [expr {$strap_vdd + 0.4}] $top
+
+    # PORTS
+    set right [expr {$strap_vdd + 1.4}]
+    set mid [coarse::node_x 8]
+
+    # reference ends, through the heads of A(1) and A(16)
+    set yref [expr {$ya + 8.99}]
+    coarse::via2 [coarse::unit_xpos 1] $yref
+    coarse::via2 [coarse::unit_xpos 16] $yref
+    rect m3 0 [expr {$yref - 0.2}] [coarse::unit_xpos 1] [expr {$yref + 0.2}]
+    rect m3 [coarse::unit_xpos 16] [expr {$yref - 0.2}] $right [expr {$yref + 0.2}]
+    rect m3 0 [expr {$yref - 0.5}] 1.0 [expr {$yref + 0.5}]
+    pin VREFL metal3 0.5 $yref
+    rect m3 [expr {$right - 1.0}] [expr {$yref - 0.5}] $right [expr {$yref + 0.5}]
+    pin VREFH metal3 [expr {$right - 0.5}] $yref
+
+    # selects on the left edge beside the string
+    set y [expr {$yb - 6.0}]
+    foreach name $coarse::bus_names xb $coarse::bus_x {
+        set ys {}
+        foreach key [array names lines "*,$name"] {
+            lappend ys $lines($key)
+        }
+        lappend ys $y
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+        rect m2 [expr {$xb - 0.15}] $low [expr {$xb + 0.15}] $high
+        rect m3 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]
+        rect m3 1.0 [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
+        coarse::via2 $xb $y
+        pin $name metal3 0.5 $y
+        set y [expr {$y + 1.6}]
+    }
+
+    # buffer inputs at the top and bottom edges
+    coarse::via1 $mid [coarse::bar_y $yn2 $yp2 p]
+    coarse::run $mid [coarse::bar_y $yn2 $yp2 p] [expr {$top - 0.8}]
+    coarse::via2 $mid [expr {$top - 0.8}]
+    rect m3 [expr {$mid - 0.5}] [expr {$top - 1.0}] [expr {$mid + 0.5}] $top
+    pin AE metal3 $mid [expr {$top - 0.5}]
+    coarse::via1 $mid [coarse::bar_y $yn2o $yp2o n]
+    coarse::run $mid [coarse::bar_y $yn2o $yp2o n] 0.8
+    coarse::via2 $mid 0.8
+    rect m3 [expr {$mid - 0.5}] 0 [expr {$mid + 0.5}] 1.0
+    pin AO metal3 $mid 0.5
+
+    # supplies on the right edge
+    set yvdd [expr {$yb - 4.0}]
+    set yvss [expr {$yb - 2.0}]
+    rect m3 [expr {$strap_vdd - 0.4}] [expr {$yvdd - 0.5}] $right [expr {$yvdd + 0.5}]
+    coarse::via2 $strap_vdd $yvdd
+    pin VDD metal3 [expr {$right - 0.5}] $yvdd
+    rect m3 [expr {$strap_vss - 0.4}] [expr {$yvss - 0.5}] $right [expr {$yvss + 0.5}]
+    coarse::via2 $strap_vss $yvss
+    pin VSS metal3 [expr {$right - 0.5}] $yvss
+
+    select top cell
+    return [box values]
+}
