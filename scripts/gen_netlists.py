@@ -128,15 +128,11 @@ def inverter(name, a, y, width=1.0):
 
 
 def xor(name, a, ab, b, bb, y, width=2.0):
-    """Static AOI22 with both input phases: y = not(a b + ab bb) = a xor b."""
-    return [mos(f"XMN{name}a", "n", y, a, f"{name}_na", width),
-            mos(f"XMN{name}b", "n", f"{name}_na", b, "VSS", width),
-            mos(f"XMN{name}c", "n", y, ab, f"{name}_nb", width),
-            mos(f"XMN{name}d", "n", f"{name}_nb", bb, "VSS", width),
-            mos(f"XMP{name}a", "p", f"{name}_p", a, "VDD", 2 * width),
-            mos(f"XMP{name}b", "p", f"{name}_p", b, "VDD", 2 * width),
-            mos(f"XMP{name}c", "p", y, ab, f"{name}_p", 2 * width),
-            mos(f"XMP{name}d", "p", y, bb, f"{name}_p", 2 * width)]
+    """y = a xor b as a transmission-gate mux: a passes while b is low, ab while b is high."""
+    return [mos(f"XMN{name}a", "n", y, bb, a, width),
+            mos(f"XMP{name}a", "p", y, b, a, 2 * width),
+            mos(f"XMN{name}b", "n", y, b, ab, width),
+            mos(f"XMP{name}b", "p", y, bb, ab, 2 * width)]
 
 
 def decoder():
@@ -153,7 +149,9 @@ def decoder():
     for pin, (true, complement) in phases.items():
         lines += inverter(f"{pin}a", pin, complement)
         lines += inverter(f"{pin}b", complement, true, 2.0)
-    lines += ["", "* FINE CODE XOR", "* g = f xor k0, so odd segments count down the fine string"]
+    lines += ["", "* FINE CODE XOR", "* g = f xor k0, so odd segments count down the fine string",
+              "* A mux of both phases leaves no node floating. The static AOI22 it replaces had stack nodes",
+              "* that float with both devices off, and DC sweeps at -40 C needed gmin stepping at most codes."]
     for i in range(4):
         true, complement = phases[f"D{i}"]
         lines += xor(f"X{i}", true, complement, "K0", "K0B", f"G{i}")
