@@ -18,9 +18,8 @@ def junction(width):
 
 # CLOSED-GATE RESISTANCE
 # Swept on one path of the odd tree at tt, ss_cold, ss_hot, ff_cold, and at ff, sf and fs with 3.0 V (sf and fs
-# at -40 C and 105 C, ff at 105 C). The fine tree keeps its own note.
+# at -40 C and 105 C, ff at 105 C). The fine tree has the same switches over the same range.
 GATE_SWEPT = "closed gate 1.1 to 4.9 kOhm over 0.3 to 1.5 V, the top at ss, 3.0 V, 105 C"
-GATE_FINE = "under 2 kOhm a gate over 0.3 to 1.5 V"
 
 
 class Tree:
@@ -111,7 +110,7 @@ def even_tree():
 def fine_tree():
     taps = [f"F{i}" for i in range(17)]
     tree = Tree("blatap_ftree", taps + select_ports(["G0", "G1", "G2", "G3"]) + select_ports(["K0"]) + ["FI", "VDD", "VSS"],
-                "fine taps, leaf F(g) or F(g+1) by k0, then g = g3 g2 g1 g0, to the output buffer", GATE_FINE,
+                "fine taps, leaf F(g) or F(g+1) by k0, then g = g3 g2 g1 g0, to the output buffer", GATE_SWEPT,
                 wire_loads=True)
     tree.tree(tree.shifted_leaves(taps), ["G0", "G1", "G2", "G3"], "FI")
     return tree

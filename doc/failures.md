@@ -57,12 +57,39 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
 - Fix: a window ends where the next edge leaves the 10 % band around its old level, and the sample at that time is
   left out. The test case `settle_kick_before_edge` keeps it.
 
-## Decoder node: time step too small
+## Decoder: floating stack nodes of the fine-code XOR
+- Seen in two ways. The `linearity` DC sweeps at ff_cold needed dynamic gmin stepping at most codes (55 of the
+  first 64 codes in low-power mode, 162 s for 64 codes), so one run took over six minutes. The `function`
+  bench at fs (3.6 V, -40 C) stopped with "Timestep too small" at the first inverter of D0 (node `db0`) at
+  33 us, on a code edge, and another run of it stopped at 39 us.
+- Cause: the XOR was a static AOI22 of both input phases. Its series stacks have inner nodes that float while
+  both devices of a stack are off, and at -40 C only the 1 TOhm node shunt holds them. A sweep of the decoder
+  alone at ff_cold needed gmin stepping at 96 of 256 codes. With the decoder replaced by ideal logic, the whole
+  DAC needed it once in 64 codes and took 3.5 s. The 1 TOhm shunt of the earlier fix did not hold them, and a
+  1 GOhm shunt on each stack node still left 88 of 256 codes in the decoder alone.
+- Fix: each XOR is a transmission-gate mux that passes the true phase of the fine bit while k0 is low and the
+  complement while it is high, so every node is driven at every code. The decoder alone then needs no gmin
+  stepping, the first 64 codes at ff_cold in low-power mode take 50 s (16 steppings), and `function` runs
+  through at fs and at tt. The planted decoder fault now swaps the mux's select phases.
+
+## Decoder node: time step too small (first fix, superseded)
 - Seen in the `function` and `settle` benches at ss_cold with Gear integration, and in the planted decoder fault's
   `function` run at tt with trapezoidal integration: "Timestep too small" at the first inverter of D0 on a code
   edge.
-- Cause: most likely the nodes that float while their switches are off (inner nodes of the XOR stacks and of
-  deselected tree branches), which only leakage holds. The same runs complete once every node has a 1 TOhm shunt
-  to ground, with either integration method.
-- Fix: every bench runs with trapezoidal integration and a 1 TOhm node shunt (`rshunt`). The shunt draws 1.5 pA at
-  1.5 V, far below the 0.47 uA of the fine string. Figures at tt moved by under 1 % (settling 0.718 to 0.724 us).
+- First fix: every bench runs with trapezoidal integration and a 1 TOhm node shunt (`rshunt`), which let those
+  runs complete. It did not close the case at fs (entry above), where the floating XOR stack nodes were found
+  to be the cause. The shunt stays, and draws 1.5 pA at 1.5 V, far below the 0.47 uA of the fine string.
+
+## Coarse trees: closed-gate resistance stated too low
+- Seen in a sweep of one closed path of the odd tree at nine corners: the netlist comment said "under 2 kOhm a
+  gate over 0.3 to 1.5 V", but at ss_cold a gate measured 1.40 kOhm at 0.3 V and 2.97 kOhm at 1.5 V, at ff,
+  3.0 V, 105 C it reached 3.38 kOhm, and at ss_hot 4.88 kOhm.
+- Cause: the first estimate took the typical corner only.
+- Fix: the comment of the coarse and fine trees states the swept range, 1.1 to 4.9 kOhm. The isolation buffer's
+  block bench source of 35 kOhm stays below the worst mid-scale tap at ss_hot (about 30 kOhm of string and up to
+  four gates of 4.9 kOhm, near 50 kOhm), so the stability bench, which sees the real taps, is the judge there.
+
+## Coarse layout: Metal2 landing pads under the minimum area
+- Seen in the kit's DRC of the first drawn coarse cell: the Metal2 pads under the Metal3 jumpers of the last tree
+  row were 0.09 um2, under the 0.144 um2 minimum.
+- Fix: the pads are 0.3 x 0.52 um.
