@@ -2,7 +2,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 TT_BENCHES := settle psrr supply stability function disturb
 
-.PHONY: all tt generated test unit signoff blocks clean
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/layout/blatap_core.gds
+
+.PHONY: all tt generated test unit layout kit_rules signoff blocks crossings clean
 
 all: tt
 
@@ -19,7 +22,21 @@ generated:
 	python3 tests/cases/make_cases.py
 	git diff --exit-code -- circuits benches tests/cases
 
-test: generated unit signoff
+test: generated unit layout kit_rules signoff
+
+# DRAWN CORE
+# Magic writes rppd without EXTBlock, which scripts/extblock.py adds.
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/blatap_core.tcl layout/coarse.tcl layout/iso.tcl scripts/extblock.py
+	rm -f $@
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/blatap_core.tcl < /dev/null > $(@D)/magic.log 2>&1
+	test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+	python3 scripts/extblock.py $@
+
+kit_rules: $(CORE_GDS)
+	python3 scripts/kit_rules.py $(CORE_GDS)
 
 unit:
 	python3 -m unittest discover -s tests -t .

@@ -1,4 +1,5 @@
 iso_block
+.include $ROOT/circuits/blatap_iso.spice
 
 * BUFFER
 XDUT IN FB OUT IB VDD 0 blatap_iso
@@ -23,7 +24,7 @@ CLOAD OUT 0 1.5p
 IOUT 0 OUT dc 0 ac 0
 
 .control
-save out fb vdd#branch
+save out fb in vdd#branch
 set gain_min = 1000
 set rout_max = 0
 set pm_fast = 1000
@@ -41,6 +42,13 @@ alter ibias dc = 0.4u
 op
 let i_lp = -i(vdd)*1e6
 set i_lp = $&i_lp
+
+* OFFSET AT MID-SCALE, NO LOAD CURRENT
+alter ibias dc = 2u
+alter voff dc = 0
+op
+let off = 1000*(v(out) - v(in))
+set off_mv = $&off
 
 * LOOP GAIN, OUTPUT RESISTANCE AND SUPPLY GAIN
 foreach ib 2u 0.4u
@@ -160,5 +168,6 @@ echo "settle_fast_us = $settle_fast"
 echo "settle_lp_us = $settle_lp"
 echo "i_fast_ua = $i_fast"
 echo "i_lp_ua = $i_lp"
+echo "off_mv = $off_mv"
 .endc
 .end

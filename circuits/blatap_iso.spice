@@ -1,39 +1,36 @@
 .subckt blatap_iso IN FB OUT IB VDD VSS
 
 * BIAS
-* All PMOS sources use 2.5 um fingers at l=4u, so the current ratios are finger counts (4 : 7 : 26).
+* All PMOS sources use 2.5 um fingers at l=4u, so the current ratios are finger counts (4 : 7 : 39).
 XMB IB IB VDD VDD sg13_hv_pmos w=10u l=4u ng=4 as=3p ad=3p ps=14.9u pd=14.9u            $ diode, carries IB
 XMT TAIL IB VDD VDD sg13_hv_pmos w=17.5u l=4u ng=7 as=4.8p ad=4.8p ps=23.84u pd=23.84u   $ tail, 1.75 x IB, sets slew rate
 
 * INPUT STAGE
 * The pair sits in its own n-well near VDD, not at the tail. The body effect keeps the pair saturated down to a
 * 0.3 V input while the mirror gates sit at about 1 V.
-XM1 MIR FB TAIL NWELL sg13_hv_pmos w=50u l=5u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u   $ 250 um2 for offset
-XM2 X IN TAIL NWELL sg13_hv_pmos w=50u l=5u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u
-XM3 MIR MIR VSS VSS sg13_hv_nmos w=4u l=20u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u      $ long, strongly inverted for low gm
-XM4 X MIR VSS VSS sg13_hv_nmos w=4u l=20u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XM1 MIR FB TAIL NWELL sg13_hv_pmos w=50u l=5u ng=4 as=15p ad=15p ps=64.9u pd=64.9u         $ 250 um2 for offset
+XM2 X IN TAIL NWELL sg13_hv_pmos w=50u l=5u ng=4 as=15p ad=15p ps=64.9u pd=64.9u
+XM3 MIR MIR VSS VSS sg13_hv_nmos w=4u l=20u ng=2 as=1.44p ad=1.44p ps=7.44u pd=7.44u      $ long, strongly inverted for low gm
+XM4 X MIR VSS VSS sg13_hv_nmos w=4u l=20u ng=2 as=1.44p ad=1.44p ps=7.44u pd=7.44u
 
 * PAIR WELL FILTER
 * The well is fed from VDD through an RC low-pass. With the well tied straight to VDD, supply ripple reaches IN
 * through the gate-to-well capacitance and the 35 kOhm tap impedance, and rejection at 1 MHz drops to about 24 dB.
+* CW is 4 pF rather than 2 pF because the tail swing of a full step kicks the well, and the recovery pulls IN late.
 XRW VDD NWELL VSS rppd w=0.5u l=577u b=0       $ about 300 kOhm, carries only well leakage
-XCW NWELL VSS cap_cmim w=36u l=36u             $ about 2 pF
+XCW1 NWELL VSS cap_cmim w=25.5u l=25.5u        $ four units, about 4 pF
+XCW2 NWELL VSS cap_cmim w=25.5u l=25.5u
+XCW3 NWELL VSS cap_cmim w=25.5u l=25.5u
+XCW4 NWELL VSS cap_cmim w=25.5u l=25.5u
 
 * OUTPUT STAGE
 XM6 OUT X VSS VSS sg13_hv_nmos w=48u l=2u ng=6 as=13.44p ad=13.44p ps=59.36u pd=59.36u   $ wide for gm at low power
-XM7 OUT IB VDD VDD sg13_hv_pmos w=65u l=4u ng=26 as=16.2p ad=16.2p ps=80.46u pd=80.46u  $ 6.5 x IB, 2.6 uA at low power
+XM7 OUT IB VDD VDD sg13_hv_pmos w=97.5u l=4u ng=39 as=24p ad=24p ps=119.2u pd=119.2u      $ 9.75 x IB, 3.9 uA at low power
 
 * COMPENSATION
-* RZ is far above 1/gm of XM6 (about 7 kOhm in fast mode). Its left-half-plane zero lands near the fast crossover
+* RZ is far above 1/gm of XM6 (about 4.3 kOhm in fast mode). Its left-half-plane zero lands near the fast crossover
 * and wins back the phase that the mirror pole costs. In low-power mode the zero lies above the crossover.
 XRZ X ZC VSS rppd w=1u l=250u b=0               $ about 65 kOhm
 XCC ZC OUT cap_cmim w=27u l=27u                 $ about 1.1 pF
 
-* WIRING
-Cw1 TAIL VSS 3f    $ estimated wire load
-Cw2 MIR VSS 3f     $ estimated wire load
-Cw3 X VSS 4f       $ estimated wire load
-Cw4 ZC VSS 3f      $ estimated wire load
-Cw5 IB VSS 5f      $ estimated wire load
-Cw6 NWELL VSS 3f   $ estimated wire load
 .ends blatap_iso

@@ -1,0 +1,156 @@
+# Run from the project root by `make layout`:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/blatap_core.tcl
+# It writes build/layout/blatap_core.gds, which scripts/extblock.py then marks.
+
+set out [file normalize build/layout]
+file mkdir $out
+
+# GENERATOR HELPERS
+proc place {dev name x y args} {
+    set g [magic::gencell_makecell sg13g2::$dev {*}$args]
+    getcell $g child 0 0 parent $x $y
+    identify $name
+}
+proc rect {layer x1 y1 x2 y2} { box $x1 $y1 $x2 $y2; paint $layer }
+proc pin {name layer x y} { box $x $y $x $y; label $name c $layer; port make }
+
+source layout/coarse.tcl
+source layout/iso.tcl
+
+# ROUTING HELPERS
+# Wires between the cells run on Metal4 (signals, VDD) and Metal5 (VSS), which the cells leave free in the
+# channel between them. One cut per via: the currents are a few tens of uA.
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+proc via4 {x y} {
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m5 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# CELLS
+set coarse_box [coarse_draw]
+blatap_iso_draw
+
+# FLOORPLAN
+# The coarse cell stands on the left with AE on its top edge and AO on its bottom edge. Buffer O sits to the
+# right at the bottom and buffer E above it, mirrored, so that both buffers' VDD pads face each other across
+# the middle and each buffer input faces its tree output. The channel between the columns carries the supplies.
+set iso_w 107.1
+set iso_h 64.0
+set coarse_w 45.0
+set coarse_h 92.63
+set coarse_y 22.7
+set iso_x 56.0
+set isoe_y 74.0
+set top [expr {$isoe_y + $iso_h}]
+
+# pads of the coarse cell (its own coordinates)
+set coarse_pads {VREFL {0.50 66.11} VREFH {44.48 66.11} VDD {44.48 24.02} VSS {44.48 26.02}
+                 AE {24.00 92.13} AO {24.00 0.50}}
+foreach {name index} {K0 0 K0B 1 K1 2 K1B 3 K2 4 K2B 5 K3 6 K3B 7} {
+    lappend coarse_pads $name [list 0.50 [expr {22.02 + 1.6 * $index}]]
+}
+# pads of the buffer (its own coordinates)
+set iso_pads {IN {0.6 13.93} FB {0.6 26.87} IB {0.6 34.29} VDD {0.6 63.5} VSS {0.6 0.5} OUT {106.5 40.0}}
+
+proc at_coarse {name} {
+    global coarse_pads coarse_y
+    lassign [dict get $coarse_pads $name] x y
+    return [list $x [expr {$y + $coarse_y}]]
+}
+proc at_isoo {name} {
+    global iso_pads iso_x
+    lassign [dict get $iso_pads $name] x y
+    return [list [expr {$x + $iso_x}] $y]
+}
+proc at_isoe {name} {
+    global iso_pads iso_x top
+    lassign [dict get $iso_pads $name] x y
+    return [list [expr {$x + $iso_x}] [expr {$top - $y}]]
+}
+
+load blatap_core
+box 0 0 0 0
+getcell blatap_coarse child 0 0 parent 0 $coarse_y
+identify XCOARSE
+getcell blatap_iso child 0 0 parent $iso_x 0
+identify XISOO
+getcell blatap_iso v child 0 $iso_h parent $iso_x $isoe_y
+identify XISOE
+
+# TREE OUTPUTS TO BUFFER INPUTS
+lassign [at_coarse AO] ax ay
+lassign [at_isoo IN] bx by
+via3 $ax $ay
+vwire m4 $ax $ay $by 0.5
+hwire m4 $ax $bx $by 0.5
+via3 $bx $by
+
+lassign [at_coarse AE] ax ay
+lassign [at_isoe IN] bx by
+via3 $ax $ay
+vwire m4 $ax $ay $by 0.5
+hwire m4 $ax $bx $by 0.5
+via3 $bx $by
+
+# VDD ON METAL4
+set vdd_x 48.5
+lassign [at_coarse VDD] cx cy
+lassign [at_isoo VDD] ox oy
+lassign [at_isoe VDD] ex ey
+vwire m4 $vdd_x $cy $ey 2.0
+foreach {x y} [list $cx $cy $ox $oy $ex $ey] {
+    hwire m4 $x $vdd_x $y 0.5
+    via3 $x $y
+}
+
+# VSS ON METAL5
+set vss_x 52.0
+lassign [at_coarse VSS] cx cy
+lassign [at_isoo VSS] ox oy
+lassign [at_isoe VSS] ex ey
+vwire m5 $vss_x $oy $ey 2.0
+foreach {x y} [list $cx $cy $ox $oy $ex $ey] {
+    hwire m5 $x $vss_x $y 0.5
+    via3 $x $y
+    via4 $x $y
+}
+
+# PORTS
+# Ports without a via under them are labelled on the cells' own pads; the supplies on their trunks.
+foreach name {VREFL VREFH K0 K0B K1 K1B K2 K2B K3 K3B} {
+    lassign [at_coarse $name] x y
+    rect m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    pin $name m3 $x $y
+}
+foreach {name pad} {FBO FB IBO IB VO OUT} {
+    lassign [at_isoo $pad] x y
+    rect m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    pin $name m3 $x $y
+}
+foreach {name pad} {FBE FB IBE IB VE OUT} {
+    lassign [at_isoe $pad] x y
+    rect m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    pin $name m3 $x $y
+}
+set mid [expr {$top / 2.0}]
+pin VDD m4 $vdd_x $mid
+pin VSS m5 $vss_x $mid
+
+# WRITE
+select top cell
+puts "blatap_core: [box values]"
+gds write [file join $out blatap_core.gds]
+quit -noprompt

@@ -1,0 +1,398 @@
+# WIRING HELPERS
+# Every via is one 0.2 um contact area (one cut).
+proc iso_via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc iso_hwire {layer x1 x2 y {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc iso_vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc iso_pad {layer x y half_x half_y} {
+    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
+# Guard ring Metal1 is only 0.16 um wide, so a patch carries the via up to Metal2
+proc iso_ring_tap {x y {top m2}} {
+    iso_pad m1 $x $y 0.15 0.2
+    iso_via via1 $x $y
+    iso_pad m2 $x $y 0.15 0.25
+    if {$top eq "m3"} {
+        iso_via via2 $x $y
+    }
+}
+
+# Metal3 down to a MIM plate on Metal5. Its 0.5 um landing pads are the only Metal4 in the cell.
+proc iso_m3_to_m5 {x y} {
+    iso_via via3 $x $y
+    iso_pad m4 $x $y 0.25 0.25
+    iso_via via4 $x $y
+}
+
+# Metal3 up to TopMetal1 through a Metal5 island. Magic needs a 0.62 um contact area for one TopVia1.
+proc iso_m3_to_tm1 {x y} {
+    iso_pad m3 $x $y 0.25 0.25
+    iso_m3_to_m5 $x $y
+    iso_pad via5 $x $y 0.31 0.31
+}
+
+# Strip and finger centres of a generated MOSFET with nf fingers of length l around xc
+proc iso_strip {xc nf l k} {
+    expr {$xc + ($k - $nf / 2.0) * ($l + 0.38)}
+}
+
+proc iso_finger {xc nf l j} {
+    expr {$xc + ($j + 0.5 - $nf / 2.0) * ($l + 0.38)}
+}
+
+# Metal3 bus at y from x1 to x2 with a via2 on each listed x
+proc iso_bus {x1 x2 y vias} {
+    iso_hwire m3 $x1 $x2 $y
+    foreach x $vias {
+        iso_via via2 $x $y
+    }
+}
+
+# Metal2 trunk at x from y1 to y2 with a via2 on each listed y
+proc iso_trunk {x y1 y2 vias} {
+    iso_vwire m2 $x $y1 $y2
+    foreach y $vias {
+        iso_via via2 $x $y
+    }
+}
+
+# Uses place, rect and pin of the calling script, and leaves blatap_iso as the edit cell
+proc blatap_iso_draw {} {
+    load blatap_iso
+    box values 0 0 0 0
+
+    # FLOORPLAN
+    # NMOS mirror at the bottom, input pair and XM6 above it, PMOS sources on top, the rppd
+    # resistors on the right. The MIM capacitors lie over the devices (CW) and the resistors (CC).
+    set width 107.1
+    set height 64.0
+    set mirror_x 32.0
+    set mirror_y {4.0 8.04}
+    set pair_x 31.0
+    set pair_y 20.4
+    set xm6_x 66.83
+    set xm6_y 20.4
+    set bank_y {32.82 38.04 43.26 48.48}
+    set bank_x 38.19
+    set xm7_nf 13
+    set xmt_x 25.05
+    set xmb_x 51.70
+    set rw_x 78.46
+    set rw_pitch 1.62
+    set rz_x 96.21
+    set rz_pitch 2.12
+    set res_y 32.0
+    set rw_length 57.7
+    set rz_length 50.0
+
+    # trunks on Metal2
+    set ib_x 2.0
+    set tail_x 3.0
+    set xl_x 4.0
+    set mirl_x 5.0
+    set vdd_x 7.5
+    set mirr_x 55.5
+    set xr_x 56.5
+    set out_x 75.5
+    set vssr_x 76.3
+
+    # DEVICES
+    # Mirror as two rows, XM3 and XM4 crossed (AB over BA). Each row is D0 S1 D2 with gates on MIR.
+    place sg13_hv_nmos XM34A $mirror_x [lindex $mirror_y 0] w 2 l 20 nf 2 guard 1
+    place sg13_hv_nmos XM34B $mirror_x [lindex $mirror_y 1] w 2 l 20 nf 2 guard 1
+
+    # Input pair ABBA in its own well. Drain strips 0, 4, 8 are XM1 (MIR), strips 2, 6 are XM2 (X),
+    # so fingers 0, 3, 4, 7 belong to XM1 and fingers 1, 2, 5, 6 to XM2.
+    place sg13_hv_pmos XM12 $pair_x $pair_y w 12.5 l 5 nf 8 guard 1
+
+    place sg13_hv_nmos XM6 $xm6_x $xm6_y w 8 l 2 nf 6 guard 1
+
+    # PMOS sources, all 2.5/4 fingers, XMT and XMB in the middle of the XM7 rows
+    place sg13_hv_pmos XM7A $bank_x [lindex $bank_y 0] w 2.5 l 4 nf $xm7_nf guard 1
+    place sg13_hv_pmos XMT $xmt_x [lindex $bank_y 1] w 2.5 l 4 nf 7 guard 1
+    place sg13_hv_pmos XMB $xmb_x [lindex $bank_y 1] w 2.5 l 4 nf 4 guard 1
+    place sg13_hv_pmos XM7B $bank_x [lindex $bank_y 2] w 2.5 l 4 nf $xm7_nf guard 1
+    place sg13_hv_pmos XM7C $bank_x [lindex $bank_y 3] w 2.5 l 4 nf $xm7_nf guard 1
+
+    # Well filter resistor in ten straight pieces and the nulling resistor in five. Neighbouring
+    # pieces share their guard ring.
+    for {set k 0} {$k < 10} {incr k} {
+        place rppd XRW$k [expr {$rw_x + $k * $rw_pitch}] $res_y w 0.5 l $rw_length bar 0 guard 1
+    }
+    for {set k 0} {$k < 5} {incr k} {
+        place rppd XRZ$k [expr {$rz_x + $k * $rz_pitch}] $res_y w 1 l $rz_length bar 0 guard 1
+    }
+
+    # Well filter capacitor as four units under one TopMetal1 plate, nulling capacitor over the resistors
+    set cw_x 36.5
+    set cw_y 32.0
+    set unit 13.5
+    set index 0
+    foreach dx [list -$unit $unit] {
+        foreach dy [list -$unit $unit] {
+            place cap_cmim XCW$index [expr {$cw_x + $dx}] [expr {$cw_y + $dy}] w 25.5 l 25.5
+            incr index
+        }
+    }
+    set cc_x 91.7
+    place cap_cmim XCC $cc_x $res_y w 27 l 27
+
+    # RAILS
+    rect m3 0 0 $width 1.0
+    rect m3 0 [expr {$height - 1.0}] $width $height
+
+    # MIRROR
+    set row1 [lindex $mirror_y 0]
+    set row2 [lindex $mirror_y 1]
+    set left [iso_strip $mirror_x 2 20 0]
+    set right [iso_strip $mirror_x 2 20 2]
+    set gate_left [iso_finger $mirror_x 2 20 0]
+    set gate_right [iso_finger $mirror_x 2 20 1]
+
+    # row 1: MIR on the left strip, X on the right
+    iso_bus [expr {$mirl_x - 0.15}] [expr {$gate_left + 0.15}] $row1 [list $mirl_x $left]
+    iso_vwire m3 $gate_left $row1 [expr {$row1 + 1.37}]
+    iso_via via2 $gate_left [expr {$row1 + 1.22}]
+    iso_bus [expr {$right - 0.15}] [expr {$xr_x + 0.15}] $row1 [list $right $xr_x]
+
+    # row 2: X on the left strip, MIR on the right
+    iso_bus [expr {$xl_x - 0.15}] [expr {$left + 0.15}] $row2 [list $xl_x $left]
+    iso_bus [expr {$gate_right - 0.15}] [expr {$mirr_x + 0.15}] $row2 [list $right $mirr_x]
+    iso_vwire m3 $gate_right $row2 [expr {$row2 + 1.37}]
+    iso_via via2 $gate_right [expr {$row2 + 1.22}]
+
+    # Both gates of a row meet on Metal2 above the source strip. The bridge keeps 0.23 um
+    # from the strip end, which the Metal2 spacing needs.
+    foreach y $mirror_y {
+        rect m2 [expr {$mirror_x - 0.5}] [expr {$y + 1.2}] [expr {$mirror_x + 0.5}] [expr {$y + 1.5}]
+    }
+
+    # sources and rings on VSS
+    iso_vwire m3 $mirror_x 0 [expr {$row2 + 0.15}]
+    iso_via via2 $mirror_x $row1
+    iso_via via2 $mirror_x $row2
+    set ring_x [expr {$mirror_x - 20.89}]
+    iso_ring_tap $ring_x [expr {$row1 - 1.4}] m3
+    iso_vwire m3 $ring_x 0 [expr {$row1 - 1.25}]
+    rect m1 [expr {$ring_x - 0.15}] [expr {$row1 + 1.5}] [expr {$ring_x + 0.15}] [expr {$row2 - 1.44}]
+
+    # INPUT PAIR
+    set strips {}
+    for {set k 0} {$k <= 8} {incr k} {
+        lappend strips [iso_strip $pair_x 8 5 $k]
+    }
+    set fingers {}
+    for {set j 0} {$j < 8} {incr j} {
+        lappend fingers [iso_finger $pair_x 8 5 $j]
+    }
+    set mir_y [expr {$pair_y + 3.6}]
+    set tail_y [expr {$pair_y - 3.6}]
+    set fb_y [expr {$pair_y + 6.47}]
+    set in_y [expr {$pair_y - 6.47}]
+    iso_bus [expr {$mirl_x - 0.15}] [expr {$mirr_x + 0.15}] $mir_y \
+        [list $mirl_x [lindex $strips 0] [lindex $strips 4] [lindex $strips 8] $mirr_x]
+    iso_bus [expr {$xl_x - 0.15}] [expr {$xr_x + 0.15}] $pair_y \
+        [list $xl_x [lindex $strips 2] [lindex $strips 6] $xr_x]
+    iso_bus [expr {$tail_x - 0.15}] [expr {[lindex $strips 7] + 0.15}] $tail_y \
+        [list $tail_x [lindex $strips 1] [lindex $strips 3] [lindex $strips 5] [lindex $strips 7]]
+    iso_bus 0 [expr {[lindex $fingers 7] + 0.5}] $fb_y \
+        [list [lindex $fingers 0] [lindex $fingers 3] [lindex $fingers 4] [lindex $fingers 7]]
+    iso_bus 0 [expr {[lindex $fingers 6] + 0.5}] $in_y \
+        [list [lindex $fingers 1] [lindex $fingers 2] [lindex $fingers 5] [lindex $fingers 6]]
+
+    # well ring to NWELL, then over to the well filter
+    set well_x [expr {$pair_x + 22.03}]
+    set well_y [expr {$pair_y + 6.1}]
+    set nwell_y 28.6
+    iso_ring_tap $well_x $well_y m3
+    iso_vwire m3 $well_x [expr {$well_y - 0.15}] [expr {$nwell_y + 0.15}]
+    iso_bus [expr {$well_x - 0.15}] [expr {$rw_x + 0.15}] $nwell_y [list $rw_x]
+
+    # XM6
+    set xm6_d {}
+    set xm6_s {}
+    for {set k 0} {$k <= 6} {incr k} {
+        if {$k % 2 == 0} {
+            lappend xm6_d [iso_strip $xm6_x 6 2 $k]
+        } else {
+            lappend xm6_s [iso_strip $xm6_x 6 2 $k]
+        }
+    }
+    set xm6_g {}
+    for {set j 0} {$j < 6} {incr j} {
+        lappend xm6_g [iso_finger $xm6_x 6 2 $j]
+    }
+    set xm6_ring [expr {$xm6_x + 7.65}]
+    set xm6_out_y [expr {$xm6_y + 2.0}]
+    set xm6_vss_y [expr {$xm6_y - 2.0}]
+    set x_gate_y [expr {$xm6_y - 4.22}]
+    iso_bus [expr {[lindex $xm6_d 0] - 0.15}] [expr {$out_x + 0.15}] $xm6_out_y [concat $xm6_d $out_x]
+    iso_bus [expr {[lindex $xm6_s 0] - 0.15}] [expr {$vssr_x + 0.15}] $xm6_vss_y [concat $xm6_s $vssr_x]
+    iso_ring_tap $xm6_ring $xm6_vss_y m3
+
+    # X runs on to the nulling resistor
+    set rz_last [expr {$rz_x + 4 * $rz_pitch}]
+    iso_bus [expr {$xr_x - 0.15}] [expr {$rz_last + 0.15}] $x_gate_y [concat $xr_x $xm6_g $rz_last]
+
+    # PMOS SOURCES
+    # Rows: gate bus on the upper pads, drain bus above the centre, source bus below it
+    foreach yc $bank_y row {0 1 2 3} {
+        set s_y [expr {$yc - 0.6}]
+        set d_y [expr {$yc + 0.6}]
+        set g_y [expr {$yc + 1.47}]
+        if {$row == 1} {
+            # XMT drains to TAIL on the left, XMB drains to IB on the right
+            set s_list {}
+            set t_list {}
+            set g_list {}
+            for {set k 0} {$k <= 7} {incr k} {
+                set x [iso_strip $xmt_x 7 4 $k]
+                if {$k % 2} {lappend s_list $x} else {lappend t_list $x}
+            }
+            for {set j 0} {$j < 7} {incr j} {lappend g_list [iso_finger $xmt_x 7 4 $j]}
+            set b_list {}
+            for {set k 0} {$k <= 4} {incr k} {
+                set x [iso_strip $xmb_x 4 4 $k]
+                if {$k % 2} {lappend s_list $x} else {lappend b_list $x}
+            }
+            for {set j 0} {$j < 4} {incr j} {lappend g_list [iso_finger $xmb_x 4 4 $j]}
+            set s_end [lindex $s_list end]
+            iso_bus [expr {$vdd_x - 0.15}] [expr {$s_end + 0.15}] $s_y [concat $vdd_x $s_list]
+            iso_bus [expr {$tail_x - 0.15}] [expr {[lindex $t_list end] + 0.15}] $d_y [concat $tail_x $t_list]
+            set b_end [lindex $b_list end]
+            iso_bus [expr {[lindex $b_list 0] - 0.15}] [expr {$b_end + 0.15}] $d_y $b_list
+            # XMB is the diode: its drains join the gate bus
+            iso_vwire m3 $b_end $d_y $g_y
+            iso_bus [expr {$ib_x - 0.15}] [expr {$b_end + 0.15}] $g_y [concat $ib_x $g_list]
+        } else {
+            set s_list {}
+            set d_list {}
+            set g_list {}
+            for {set k 0} {$k <= $xm7_nf} {incr k} {
+                set x [iso_strip $bank_x $xm7_nf 4 $k]
+                if {$k % 2} {lappend s_list $x} else {lappend d_list $x}
+            }
+            for {set j 0} {$j < $xm7_nf} {incr j} {lappend g_list [iso_finger $bank_x $xm7_nf 4 $j]}
+            iso_bus [expr {$vdd_x - 0.15}] [expr {[lindex $s_list end] + 0.15}] $s_y [concat $vdd_x $s_list]
+            iso_bus [expr {[lindex $d_list 0] - 0.15}] [expr {$out_x + 0.15}] $d_y [concat $d_list $out_x]
+            if {$row == 0} {
+                set g_start 0
+            } else {
+                set g_start [expr {$ib_x - 0.15}]
+            }
+            iso_bus $g_start [expr {[lindex $g_list end] + 0.5}] $g_y [concat $ib_x $g_list]
+        }
+    }
+
+    # rings on VDD: stacked rows joined on Metal1, XMB joined to XMT
+    set bank_ring [expr {[iso_strip $bank_x $xm7_nf 4 0] - 0.51}]
+    foreach lower [lrange $bank_y 0 2] upper [lrange $bank_y 1 3] {
+        rect m1 [expr {$bank_ring - 0.15}] [expr {$lower + 1.84}] [expr {$bank_ring + 0.15}] [expr {$upper - 1.84}]
+    }
+    set xmt_ring [expr {[iso_strip $xmt_x 7 4 7] + 0.51}]
+    set xmb_ring [expr {[iso_strip $xmb_x 4 4 0] - 0.51}]
+    set mid [lindex $bank_y 1]
+    rect m1 $xmt_ring [expr {$mid - 0.15}] $xmb_ring [expr {$mid + 0.15}]
+    set first [lindex $bank_y 0]
+    iso_ring_tap $bank_ring $first
+    rect m2 [expr {$vdd_x - 0.15}] [expr {$first - 0.15}] $bank_ring [expr {$first + 0.15}]
+
+    # TRUNKS
+    set yb [lindex $bank_y 0]
+    iso_trunk $ib_x [expr {$yb + 1.32}] [expr {[lindex $bank_y 3] + 1.62}] \
+        [lmap y $bank_y {expr {$y + 1.47}}]
+    iso_trunk $tail_x [expr {$tail_y - 0.15}] [expr {$mid + 0.75}] [list $tail_y [expr {$mid + 0.6}]]
+    iso_trunk $xl_x [expr {$row2 - 0.15}] [expr {$pair_y + 0.15}] [list $row2 $pair_y]
+    iso_trunk $mirl_x [expr {$row1 - 0.15}] [expr {$mir_y + 0.15}] [list $row1 $mir_y]
+    iso_trunk $vdd_x [expr {$yb - 0.75}] $height \
+        [concat [lmap y $bank_y {expr {$y - 0.6}}] [expr {$height - 0.5}]]
+    iso_trunk $mirr_x [expr {$row2 - 0.15}] [expr {$mir_y + 0.15}] [list $row2 $mir_y]
+    iso_trunk $xr_x [expr {$row1 - 0.15}] [expr {$pair_y + 0.15}] [list $row1 $x_gate_y $pair_y]
+    set out_y 40.0
+    iso_trunk $out_x [expr {$xm6_out_y - 0.15}] [expr {[lindex $bank_y 3] + 0.75}] \
+        [concat $out_y [lmap y [list [lindex $bank_y 0] [lindex $bank_y 2] [lindex $bank_y 3]] {expr {$y + 0.6}}]]
+    iso_trunk $vssr_x 0 [expr {$xm6_vss_y + 0.15}] [list 0.5]
+
+    # WELL FILTER RESISTOR
+    # Pieces in series, joined alternately at the bottom and the top, so both ends are at the top
+    set head [expr {$rw_length / 2.0 + 0.24}]
+    for {set k 0} {$k < 9} {incr k} {
+        set xa [expr {$rw_x + $k * $rw_pitch}]
+        set xb [expr {$xa + $rw_pitch}]
+        set y [expr {$k % 2 ? $res_y + $head : $res_y - $head}]
+        rect m2 [expr {$xa - 0.18}] [expr {$y - 0.185}] [expr {$xb + 0.18}] [expr {$y + 0.185}]
+    }
+    set top_y [expr {$res_y + $head}]
+    iso_vwire m2 $rw_x [expr {$nwell_y - 0.15}] [expr {$top_y + 0.185}]
+    set rw_last [expr {$rw_x + 9 * $rw_pitch}]
+    iso_pad m2 $rw_last $top_y 0.2 0.25
+    iso_via via2 $rw_last $top_y
+    iso_vwire m3 $rw_last [expr {$top_y - 0.15}] $height
+
+    # ring to VSS between the first two bottom heads
+    set tap_x [expr {$rw_x + $rw_pitch / 2.0}]
+    set tap_y [expr {$res_y - $rw_length / 2.0 - 0.99}]
+    iso_ring_tap $tap_x $tap_y m3
+    iso_vwire m3 $tap_x 0 [expr {$tap_y + 0.15}]
+
+    # NULLING RESISTOR
+    # ZC at the top of the first piece, X at the bottom of the last
+    set head [expr {$rz_length / 2.0 + 0.24}]
+    for {set k 0} {$k < 4} {incr k} {
+        set xa [expr {$rz_x + $k * $rz_pitch}]
+        set xb [expr {$xa + $rz_pitch}]
+        set y [expr {$k % 2 ? $res_y + $head : $res_y - $head}]
+        rect m2 [expr {$xa - 0.43}] [expr {$y - 0.185}] [expr {$xb + 0.43}] [expr {$y + 0.185}]
+    }
+    iso_vwire m2 $rz_last [expr {$res_y - $head - 0.15}] [expr {$x_gate_y + 0.15}]
+    set tap_x [expr {$rz_x + $rz_pitch / 2.0}]
+    set tap_y [expr {$res_y - $rz_length / 2.0 - 0.99}]
+    iso_ring_tap $tap_x $tap_y m3
+    iso_vwire m3 $tap_x 0 [expr {$tap_y + 0.15}]
+
+    # CAPACITOR PLATES
+    # CW: bottom plates (VSS) merged on Metal5, top plates (NWELL) merged on TopMetal1
+    rect m5 [expr {$cw_x - 26.85}] [expr {$cw_y - 26.85}] [expr {$cw_x + 26.85}] [expr {$cw_y + 26.85}]
+    rect metal6 [expr {$cw_x - 26.05}] [expr {$cw_y - 26.05}] [expr {$cw_x + 26.05}] [expr {$cw_y + 26.05}]
+    iso_m3_to_m5 $mirror_x 6.3
+
+    # TopMetal1 from CW to the NWELL end of the well filter
+    set tv_y 58.25
+    rect metal6 60.0 57.0 79.5 59.5
+    iso_via via2 $rw_x $tv_y
+    iso_m3_to_tm1 $rw_x $tv_y
+
+    # CC: bottom plate on OUT, top plate up to the ZC end of the nulling resistor
+    iso_bus [expr {$out_x - 0.15}] $width $out_y {}
+    iso_m3_to_m5 100.0 $out_y
+    set zc_y 50.5
+    set zc_top [expr {$res_y + $head}]
+    iso_vwire m2 $rz_x [expr {$zc_y - 0.15}] [expr {$zc_top + 0.185}]
+    iso_via via2 $rz_x $zc_y
+    iso_m3_to_tm1 $rz_x $zc_y
+    rect metal6 [expr {$rz_x - 1.0}] 44.8 [expr {$rz_x + 1.0}] 51.5
+
+    # PORTS
+    rect m3 0 [expr {$in_y - 0.6}] 1.2 [expr {$in_y + 0.6}]
+    rect m3 0 [expr {$fb_y - 0.6}] 1.2 [expr {$fb_y + 0.6}]
+    set ib_y [expr {[lindex $bank_y 0] + 1.47}]
+    rect m3 0 [expr {$ib_y - 0.6}] 1.2 [expr {$ib_y + 0.6}]
+    rect m3 [expr {$width - 1.2}] [expr {$out_y - 0.6}] $width [expr {$out_y + 0.6}]
+    pin IN m3 0.6 $in_y
+    pin FB m3 0.6 $fb_y
+    pin OUT m3 [expr {$width - 0.6}] $out_y
+    pin IB m3 0.6 $ib_y
+    pin VDD m3 0.6 [expr {$height - 0.5}]
+    pin VSS m3 0.6 0.5
+}
