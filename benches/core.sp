@@ -80,7 +80,7 @@ let at = 0
 op
 let hold = v(nhold)
 let tstop = 16*hold
-let tstep = hold/400
+let tstep = hold/100
 tran $&tstep $&tstop
 
 * TAPS AT THE END OF EACH HOLD

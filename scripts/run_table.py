@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_low", "ss_cold_high", "ss_bcs", "ff_wcs", "sf", "fs"]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 
 
@@ -18,9 +18,18 @@ def figures(log):
     return found
 
 
+def order(run):
+    corner = next((name for name in sorted(CORNERS, key=len, reverse=True) if run.startswith(name)), run)
+    return (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), run)
+
+
 def table(folder, bench):
-    columns = {corner: figures(folder / bench / corner / "run.log") for corner in CORNERS
-               if (folder / bench / corner / "run.log").exists()}
+    runs = sorted((log.parent.name for log in (folder / bench).glob("*/run.log")), key=order)
+    columns = {}
+    for run in runs:
+        columns[run] = figures(folder / bench / run / "run.log")
+        if (folder / bench / run / "post.log").exists():
+            columns[run].update(figures(folder / bench / run / "post.log"))
     if not columns:
         sys.exit(f"run_table: no run of {bench} in {folder}")
     names = list(next(iter(columns.values())))
