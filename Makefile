@@ -2,6 +2,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 TT_BENCHES := settle psrr supply stability function disturb
 
+# The kit lies under /opt/pdk on this machine when the environment does not say otherwise.
+export PDK_ROOT ?= /opt/pdk
+
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/blatap_core.gds
 
@@ -46,10 +49,12 @@ unit:
 	python3 -m unittest discover -s tests -t .
 
 signoff:
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config -j $(JOBS) || exit 1; \
-	done
+	  start=$$(date +%s); \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
 
 # BLOCK BENCHES AT THE FOUR CORNERS
 blocks:

@@ -44,10 +44,17 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
 
 ## Isolation buffer: slow tail after slewing (open)
 - Seen in the `iso_block` bench: about 20 mV of overshoot after a 1.2 V step, 0.1 to 0.2 us to recover. Its own
-  fast settling is 0.56 to 0.81 us against a 0.35 us share. The DAC's settling rows still hold (see the README).
-- Cause: the mirror gate collapses while the pair is switched fully to one side, then recharges slowly.
-- Not fixed yet. A small keep-alive current into both pair drains is the next thing to try. Source degeneration
-  was tried and dropped, because it lost low-power gain and margin.
+  fast settling is 0.51 to 0.79 us against a 0.35 us share. The DAC's settling rows still hold (see the README).
+- Cause, as first read: the mirror gate collapses while the pair is switched fully to one side, then recharges
+  slowly. Later runs showed that it collapses only on the falling edge, while the rising edge is the slower one.
+  Slewing at 2.5 to 3.2 V/us takes most of the share, and a pole-zero pair near 2 MHz (mirror pole and nulling
+  zero) leaves a linear tail of 80 to 110 ns.
+- Tried: a keep-alive current of 0.25 x IB and of IB/16 into both pair drains. The first cost 1.9 dB of gain and
+  doubled the offset sigma, the second raised the offset sigma by half, and neither shortened the tail. Source
+  degeneration was tried earlier and dropped, because it lost low-power gain and margin. The iterations are in
+  the isolation buffer attempts note.
+- Not fixed. Meeting the share needs about twice the slew rate and a crossover well above the mirror pole, so
+  more tail current, a faster mirror and a stronger second stage together. It stays on the pending list.
 
 ## Settling measurement: the next edge counted in the previous window
 - Seen in the `settle` bench at ff_cold: `vo_lp_us` printed 25 us, the whole window, while buffer O had settled
