@@ -100,3 +100,23 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
 - Seen in the kit's DRC of the first drawn coarse cell: the Metal2 pads under the Metal3 jumpers of the last tree
   row were 0.09 um2, under the 0.144 um2 minimum.
 - Fix: the pads are 0.3 x 0.52 um.
+
+## Linearity sweep: gmin stepping at code steps (partly open)
+- Seen in the `linearity` bench: after the decoder fix above, 50 dynamic gmin steppings in 256 codes at ff_cold in
+  low-power mode (49 fast), 36 at tt, 33 at ss_cold and 32 at ss_hot. Each stepping restarts the operating point
+  from zero and costs about 4 s, so one run takes two to three minutes.
+- Cause: at a code step Newton starts from the previous code's solution, and the decoder's select pairs (G and
+  its complement, K and its complement) reach their new levels in different iterations. While a pair is not
+  complementary, a tree level is open or shorted across taps, and the tree nodes, the fine tree's output and the
+  isolation buffers' inputs are held only by the 1 TOhm node shunt. The PSP devices have no Newton limiting, so the
+  next iterates throw the isolation buffers far from the solution (buffer O's well stood at 70 V after 100
+  iterations of an operating point at code 2 started from code 1). With ideal logic driving the trees the sweep
+  needs no stepping after the first point. With each complement made as VDD minus its true line, 3 remain, and
+  with the decoder's outputs clamped to the rails 48 remain, so overshoot beyond the rails is not the cause.
+- Tried in the bench, with the figures at integer codes unchanged to 2e-4 LSB: linear ramps of the pins between
+  codes (worse), a falling sweep (15 steppings at ff_cold, 38 by code 34 at tt), falling bits before the rising
+  bit (20 and 24), and pins changed one at a time in eighths of a code (17 and 14 at ff_cold, 35 and 35 at
+  ss_hot, slower there). A higher DC iteration limit (itl2 of 400) kept all 50 steppings and took 565 s against
+  192 s. None was adopted.
+- Not fixed. The sweep stays a DC sweep with continuation, which is still about ten times faster than an operating
+  point per code. The CI time of each configuration is recorded in the README.
