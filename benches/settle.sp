@@ -10,7 +10,7 @@ VEN sen 0 {vdd}
 
 .control
 save v(d7) v(fast) v(vout) v(xdut.ve) v(xdut.vo)
-tran 5n 70u 0 20n
+tran 5n 110u 0 20n
 let ve = v(xdut.ve)
 let vo = v(xdut.vo)
 set wr_singlescale

@@ -5,6 +5,7 @@ blatap supply current in fast and low-power mode
 .include $ROOT/benches/fixture.inc
 
 * code 255 puts the most current into the 1 MOhm load
+* The low-power window opens 50 us after FAST falls, once the filtered bias line has settled.
 VDD vdd 0 {vdd}
 VEN sen 0 {vdd}
 VFAST sfast 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
@@ -18,10 +19,10 @@ VD6 sd6 0 {vdd}
 VD7 sd7 0 {vdd}
 
 .control
-tran 20n 50u
+tran 20n 80u
 let drawn = -i(vdd) - i(vrefh) - i(vbias)
 meas tran fast_a avg drawn from=10u to=20u
-meas tran lp_a avg drawn from=40u to=50u
+meas tran lp_a avg drawn from=70u to=80u
 let fast_ua = fast_a*1e6
 let lp_ua = lp_a*1e6
 echo "fast_ua = $&fast_ua"

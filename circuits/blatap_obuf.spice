@@ -18,6 +18,9 @@ XM4 N1 NM VSS VSS sg13_hv_nmos w=18.75u l=5u ng=3 as=6p ad=6p ps=26.92u pd=26.92
 XM7 OUT IB VDD VDD sg13_hv_pmos w=75u l=2u ng=15 as=19.2p ad=19.2p ps=87.68u pd=87.68u  ; 15 units, 30 uA slews 6.4 pF at 4 V/us plus the load
 XM6 OUT N1 VSS VSS sg13_hv_nmos w=75u l=2u ng=15 as=19.2p ad=19.2p ps=87.68u pd=87.68u  ; density of XM4, no systematic offset
 XMOFF OUT ONB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+* While disabled a weak pull-up parks N1 above its working point, so XM6 is already on when EN rises.
+* From 0 V the first stage lifted N1 too late to end the slew, and OUT overshot by about 250 mV at tt.
+XMN1OFF N1 ON VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u  ; weak, 0.8 uA while disabled
 
 * COMPENSATION
 XRZ1 N1 C1 VSS rppd w=1u l=130u b=0  ; 34 kOhm, its zero wins back the phase of the larger mirror

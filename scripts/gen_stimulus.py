@@ -15,7 +15,7 @@ FUNCTION_LP_CODES = [200, 63]
 
 ENABLE_AT = 12e-6
 
-SETTLE_STEPS = [(2e-6, 255), (6e-6, 0), (20e-6, 255), (45e-6, 0)]
+SETTLE_STEPS = [(2e-6, 255), (6e-6, 0), (60e-6, 255), (85e-6, 0)]
 SETTLE_FAST_END = 10e-6
 
 

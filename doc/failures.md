@@ -120,3 +120,46 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   192 s. None was adopted.
 - Not fixed. The sweep stays a DC sweep with continuation, which is still about ten times faster than an operating
   point per code. The CI time of each configuration is recorded in the README.
+
+## Output buffer: low-power capacitor closed with the wrong charge
+- Seen in the `speed_step` bench at tt: with code 255 held, VOUT fell by 509 mV (109 LSB) when FAST fell and took
+  2.0 us to return within 0.5 LSB. It overshot by 111 mV when FAST rose (ss_hot: 537 mV and 2.66 us, 129 mV).
+- Cause: both plates of CC2 sat at OUT in fast mode, so CC2 closed onto N1 with none of the 0.8 V that it carries
+  in low-power mode, and OUT moved by its share of the Miller capacitance (0.64) times that error. The 5:1 step of
+  every bias current made the overshoot, in buffer E too (48 mV at VE).
+- Fix: in fast mode the first-stage plate of CC2 is held through 500 kOhm at NR, a diode at the current density
+  of XM6, so CC2 carries V(N1) - V(OUT) and OUT sees only the resistor. When FAST falls, a small switch first
+  bleeds the residual charge into N1, and the main switch closes about 2 us later. Peak excursion is now 0.42 to
+  0.57 LSB over the four corners.
+
+## Bias: speed step disturbed every amplifier
+- Seen in the `speed_step` bench once the precharge was mended: VOUT moved by 7 mV at tt when FAST rose, with a
+  single RC on the bias line.
+- Cause: the gate of each second stage moves by about 110 mV at a speed change. The first stage supplies that
+  Miller charge only through an input error, which is large at the low-power gain-bandwidth product (about 3e6/s).
+- Fix: the reference diode gains four switched units in low-power mode, so every mirror drops to exactly a fifth,
+  and that switch waits about 3 us until CC2 is in. The gate line then passes two RC sections (800 kOhm, 3 pF),
+  which give every current an S-shaped ramp. The cost is a slow transition: 90 % in 13.5 to 25.5 us and 99 % in
+  26 to 43 us. A sweep must start at least 45 us after FAST rises to settle as `settle_fast` states, and the
+  `settle` and `supply` benches read low-power figures 50 us after FAST falls.
+
+## Output buffer: random offset at code 0
+- Seen in 30 mismatch samples of the `zero_code` bench at ss_hot: sigma 5.24 mV, worst +11.88 mV, so the 20 mV
+  limit lay only 3.8 sigma away although all eight samples of CI passed.
+- Cause: a 10 um2 input pair and a 15 um2 mirror. The pair runs in strong inversion, so the mirror's threshold
+  mismatch reaches the input at about 1.9 times its own value.
+- Fix: both devices at 6.25 times the area and the same W/L, with RZ1 at 34 kOhm and CC1 at 1.0 pF to win back
+  the phase lost to the mirror pole. Sigma is now 1.97 mV and the worst sample +4.10 mV. A 1 pF capacitor from IB
+  to VDD keeps the larger pair from carrying supply ripple to VOUT (the `disturb` figure had risen to 0.947 LSB
+  at ss_cold).
+
+## Output buffer: overshoot when EN rises
+- Seen in the `events` bench at code 128 in fast mode: VOUT peaked 246 mV above its final 0.900 V at tt (79 mV in
+  low-power mode) before settling. Before the speed-change repair it was 337 to 366 mV over the four corners.
+- Cause: while disabled, XMOFF holds OUT at 0 V and N1 sits at 0 V. When EN rises, OUT slews on XM7's current
+  while XM2 carries the whole tail, so XM4 holds N1 near 0.1 V. N1 reaches XM6's working point only about 70 ns
+  after OUT has passed its final value. The isolation buffers' own overshoot is over before VOUT peaks.
+- Fix: a weak PMOS (0.3/40) pulls N1 up while disabled and parks it near 1.2 V, so XM6 is already on when EN
+  rises. The overshoot is gone in both speeds at tt. Enabling in low-power mode now settles in 5.4 us instead of
+  3.3 us, because N1 and CC2 must discharge first, and the disabled current rises by about 0.8 uA. A stronger
+  pull-up (1/0.4) drew 126 uA while disabled, and a kick capacitor from ON to N1 left 141 mV of overshoot.

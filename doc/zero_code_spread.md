@@ -23,4 +23,4 @@ its own uncertainty of zero (0.36 mV for 30 samples). Without mismatch (`--sampl
 code 0 is -0.04 mV at tt, -0.03 mV at ss_cold, -0.13 mV at ss_hot and +0.005 mV at ff_cold, well under the
 2 mV allowed.
 
-Commit: COMMIT
+Commit: 08e8193 (schematic of the output buffer and bias block, extracted core)

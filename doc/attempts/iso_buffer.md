@@ -118,4 +118,4 @@ The drawn cell was extracted and simulated in the same bench through a scratch c
 - Cost: each buffer now draws 25.1 uA in fast mode and 5.0 uA in low-power mode, against 18.6 and 3.7 uA before,
   so the two buffers exceed their budget in blatap architecture (Budgets) of 40 and 8 uA by 10 and 2 uA.
 
-Commit: COMMIT
+Commit: 2ca70db
