@@ -64,23 +64,39 @@ in the wrong phase) turned function_tt from met to missed.
 The isolation and output buffers have their own benches, `iso_block` and `obuf_block`. Their figures at the
 four corners are in `doc/block_runs.md` (`make blocks`, schematic).
 
+## Layout
+
+![blatap_core as drawn](doc/img/blatap_core.png)
+
+`blatap_core` (the coarse string, both coarse trees and both isolation buffers) is drawn in Magic by
+`layout/blatap_core.tcl`, which places the coarse cell (`layout/coarse.tcl`) on the left and the two isolation
+buffers (`layout/iso.tcl`) on the right, buffer E mirrored above buffer O. Each coarse segment is two unit resistors
+placed symmetrically about the middle of the array, so a linear gradient changes every segment by the same
+amount, and the string lies between dummy units inside a VSS guard ring. `make layout` writes
+`build/layout/blatap_core.gds` (22671 um2), which is never committed. Every bench of `signoff/blatap.toml`
+simulates the core from its extraction (capacitance only), and `signoff/blatap_core.toml` signs the core off
+alone with DRC, LVS and the `core_taps` row. `scripts/kit_rules.py` measures the kit's latch-up tie distance
+(LU.b) and the space beside wide metal on the same GDS. The picture is made by `scripts/plot_layout.py`
+(`make doc/img/blatap_core.png`).
+
 ## Not built yet
 
-The real-number model and its bench, the drawn core with its extraction, two of the three planted faults, the
-yield and sweep targets, the datasheet and the runs at the range crossings are not built. Every such part, and
-every design share that is missed, is listed in `signoff/pending`, which CI prints.
+The real-number model and its bench, the model-caught planted fault, the yield and sweep targets and the datasheet
+are not built. Every such part, and every design share that is missed, is listed in `signoff/pending`, which CI
+prints.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `circuits/` | one subcircuit a file; `blatap_core` and `blatap` are the upper netlists |
+| `layout/` | the Magic Tcl scripts that draw `blatap_core` |
 | `benches/` | plain ngspice decks, one per figure group, and `fixture.inc` for the whole DAC |
-| `measure/` | DNL, INL and settling from the decks' data files, run as post scripts |
-| `scripts/` | generators of the regular netlists (trees, decoder) and of the function deck |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of `measure/`, their cases, and the planted fault patches |
-| `doc/` | design review table, design failures, block runs |
+| `measure/` | DNL, INL, settling and the core's tap INL from the decks' data files, run as post scripts |
+| `scripts/` | generators of the regular netlists and stimuli, the EXTBlock step, the kit-rule script and the layout picture |
+| `signoff/` | the sign-off configurations, the locked limits, the corners outside CI and the pending list |
+| `tests/` | unit tests of `measure/` and of the kit-rule script, their cases, and the planted fault patches |
+| `doc/` | design review table, design failures, attempts, block runs, crossings, zero-code spread |
 
 The trees, the decoder, the function deck and the settle stimulus are written by scripts in `scripts/`, and each
 says so in its first lines. Every other netlist is written by hand.
@@ -91,6 +107,8 @@ to OUT, and the stability bench opens each loop at that wire with its real loads
 ## Tools
 
 - ngspice 45, with the PDK's OSDI models under `$PDK_ROOT/ihp-sg13g2`
+- Magic 8.3 with the PDK's set-up, for the drawn core
+- KLayout's Python module (`klayout.db`), for the kit-rule script and the layout picture
 - `signoff`, the project's sign-off tool. It is needed for every bench. Its last line decides, and only
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - Python 3 with NumPy, GNU make and patch
@@ -100,7 +118,13 @@ to OUT, and the stability bench opens each loop at that wire with its real loads
 | command | what it does |
 |---|---|
 | `make` | simulates the whole DAC at tt (every bench, linearity with two mismatch samples) and prints the figures |
-| `make test` | checks the generated files, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | checks the generated files, runs the unit tests, draws the core, measures the kit's rules on it, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws `blatap_core` and writes `build/layout/blatap_core.gds` |
+| `make kit_rules` | measures LU.b and the wide-metal spacing on the drawn core |
 | `make blocks` | runs the buffer benches at the four corners and rewrites `doc/block_runs.md` |
+| `make crossings` | runs the benches at the crossings of the specification's ranges and at sf and fs, outside CI, and rewrites `doc/crossing_runs.md` |
 
 CI runs `.ci/run`, which installs what is missing, calls `make test` and prints `signoff/pending`.
+
+A training sweep should start at least 45 us after FAST rises. The bias currents ramp through a filter after
+every speed change (99 % within 26 to 43 us), so that the held output stays within 1 LSB.
