@@ -90,9 +90,9 @@ Second review
      - The stability bench also opens E's loop at code 127, O's at code 143 and the output buffer's at code
        248, in both speeds, and ``iso_pm_deg`` and ``out_pm_deg`` are the worst over all those codes.
      - ``pm_iso`` and ``pm_out`` at every corner; per-code margins printed as ``pm_e_codeC``, ``pm_o_codeC`` and
-       ``pm_out_codeC``. In the sign-off run ``build/full3`` (schematic) the mid-scale codes cost 1 to 8 degrees
-       against the low-impedance codes. The worst margins are 72.2 degrees for E at code 127 (ff_cold,
-       low-power) and 68.2 degrees for the output buffer at code 248 (ff_cold, fast).
+       ``pm_out_codeC``. In ``signoff run signoff/blatap.toml`` at commit 66f15fc (extracted core) the mid-scale codes
+       cost 1.5 to 8 degrees against the low-impedance codes. The worst margins are 73.2 degrees for E at code
+       127 (ff_cold, low-power) and 71.5 degrees for the output buffer at code 248 (ff_cold, fast).
 
 Review of the landed circuit
 ----------------------------

@@ -33,36 +33,53 @@ IBIAS ─ [bias: one current per amplifier, x1 fast, x1/5 low-power, off with EN
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the sign-off run that CI makes,
-`signoff run signoff/blatap.toml`, on 2026-12-24 (run folder `build/full3`). Each is the worst over the four
+The figures below come from the sign-off run that CI makes, `signoff run signoff/blatap.toml` at commit 66f15fc
+(`bash .ci/run` on a clean clone). Every bench simulates `blatap_core` from its extracted layout (capacitance
+only) and the other blocks from their schematics with estimated wire loads. Each figure is the worst over the four
 corners (tt; ss at 3.0 V and -40 C; ss at 3.0 V and 105 C; ff at 3.6 V and -40 C), over both speeds where the
 row has them, and over eight fixed-seed mismatch samples for the static rows.
 
 | row | figure | limit | worst | where | source |
 |---|---|---|---|---|---|
-| dnl | \|DNL\| | <= 0.5 LSB | 0.031 LSB | ss_hot, low-power, sample 3 | schematic |
-| inl | \|INL\|, endpoint fit | <= 1 LSB (stretch 0.5) | 0.370 LSB | ss_hot, low-power, sample 2 | schematic |
-| monotonic | smallest step | >= 0 LSB | 0.969 LSB | ss_hot, low-power, sample 3 | schematic |
-| zero_code | \|VOUT(0) - 0.3 V\| | <= 20 mV | 9.35 mV | ss_hot, fast, sample 7 | schematic |
-| settle_fast | settling 0-255-0, fast | <= 2 us | 0.905 us | ss_hot | schematic |
-| settle_lp | settling 0-255-0, low-power | <= 20 us | 4.48 us | ss_hot | schematic |
-| psrr_10k | supply rejection, 10 kHz | >= 45 dB | 55.7 dB | ss_hot | schematic |
-| psrr_1m | supply rejection, 1 MHz | >= 20 dB | 31.8 dB | ff_cold | schematic |
-| current_fast | current, fast | <= 170 uA | 92.9 uA | tt | schematic |
-| current_lp | current, low-power | <= 60 uA | 30.3 uA | tt | schematic |
-| pm_iso | phase margin, isolation buffers | >= 55 deg | 72.2 deg | ff_cold, low-power, E at code 127 | schematic |
-| pm_out | phase margin, output buffer | >= 55 deg | 68.2 deg | ff_cold, fast, code 248 | schematic |
-| function_tt | whole-circuit error, tt | <= 20 mV | 0.39 mV | tt | schematic |
-| function | whole-circuit error | <= 20 mV | 0.50 mV | ss_hot | schematic |
-| disturb | disturbance, 50 mV 10 MHz on VDD (stretch) | <= 1 LSB | 0.756 LSB | ff_cold | schematic |
+| dnl | \|DNL\| | <= 0.5 LSB | 0.036 LSB | ss_hot, low-power, sample 7 | extracted core |
+| inl | \|INL\|, endpoint fit | <= 1 LSB (stretch 0.5) | 0.373 LSB | ss_hot, low-power, sample 7 | extracted core |
+| monotonic | smallest step | >= 0 LSB | 0.964 LSB | ss_hot, low-power, sample 7 | extracted core |
+| zero_code | \|VOUT(0) - 0.3 V\| | <= 20 mV | 6.42 mV | ss_hot, fast, sample 7 | extracted core |
+| settle_fast | settling 0-255-0, fast | <= 2 us | 0.906 us | ss_hot | extracted core |
+| settle_lp | settling 0-255-0, low-power | <= 20 us | 4.50 us | ss_hot | extracted core |
+| psrr_10k | supply rejection, 10 kHz | >= 45 dB | 54.9 dB | ss_hot | extracted core |
+| psrr_1m | supply rejection, 1 MHz | >= 20 dB | 35.3 dB | ff_cold | extracted core |
+| current_fast | current, fast | <= 170 uA | 109.1 uA | tt | extracted core |
+| current_lp | current, low-power | <= 60 uA | 34.1 uA | tt | extracted core |
+| pm_iso | phase margin, isolation buffers | >= 55 deg | 73.2 deg | ff_cold, low-power, E at code 127 | extracted core |
+| pm_out | phase margin, output buffer | >= 55 deg | 71.5 deg | ff_cold, fast, code 248 | extracted core |
+| function_tt | whole-circuit error, tt | <= 20 mV | 0.46 mV | tt | extracted core |
+| function | whole-circuit error | <= 20 mV | 1.13 mV | ss_hot | extracted core |
+| disturb | disturbance, 50 mV 10 MHz on VDD (stretch) | <= 1 LSB | 0.788 LSB | ss_cold | extracted core |
+| speed_to_fast | recovery after FAST rises, codes 0, 128, 255 (own row) | <= 2 us | 0.128 us | ff_cold | extracted core |
+| speed_to_lp | recovery after FAST falls, codes 0, 128, 255 (own row) | <= 20 us | 0.033 us | ff_cold | extracted core |
+| speed_peak | peak excursion at a speed change (own row) | <= 1 LSB | 0.573 LSB | ff_cold | extracted core |
 | model_settle | model settling against transistors | <= 15 % | not measured | model not built | pending |
 | model_static | model static output against transistors | <= 0.5 LSB | not measured | model not built | pending |
 
-In the same run the planted decoder fault (`tests/faults/dec_xor_phase.patch`, the XOR of fine bit 3 with k0
-in the wrong phase) turned function_tt from met to missed.
+In the same run both planted faults were caught. The decoder fault (`tests/faults/dec_xor_phase.patch`, the XOR
+of fine bit 3 with k0 in the wrong phase) turned function_tt from met to missed, and the output buffer fault
+(`tests/faults/obuf_plate_on_out.patch`, both plates of the low-power capacitor at OUT in fast mode) turned
+speed_peak from met to missed.
+
+The drawn core signs off alone in `signoff run signoff/blatap_core.toml` at the same commit: SIGNOFF PASS, with
+DRC clean, LVS matched, and a worst tap INL (`core_taps`, limit 1 LSB) of 0.435 LSB at ss_hot, low-power,
+sample 5. Its planted layout fault (`tests/faults/core_swapped_inputs.patch`, the tree outputs routed to the
+wrong buffers) fails LVS.
+
+CI took 1896 s on 8 cores: 1661 s for `signoff/blatap.toml`, 213 s for `signoff/blatap_core.toml`, and the rest
+for the unit tests, the layout and the kit-rule script. Most of it is the 64 linearity runs, whose DC sweeps
+still fall back on gmin stepping at some codes (see the design failures note).
 
 The isolation and output buffers have their own benches, `iso_block` and `obuf_block`. Their figures at the
-four corners are in `doc/block_runs.md` (`make blocks`, schematic).
+four corners are in `doc/block_runs.md` (`make blocks`, schematic). The benches at the crossings of the
+specification's ranges and at sf and fs are in `doc/crossings.md`. The zero-code spread over 30 samples is in
+`doc/zero_code_spread.md`.
 
 ## Layout
 
