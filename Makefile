@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
-TT_BENCHES := settle psrr supply stability function disturb speed_step events
+TT_BENCHES := settle psrr supply stability function disturb speed_step events disabled
 
 # The kit lies under /opt/pdk on this machine when the environment does not say otherwise.
 export PDK_ROOT ?= /opt/pdk

@@ -21,6 +21,9 @@ except in `linearity`, which runs two fixed-seed samples.
 - `iso_block` and `obuf_block` (schematic) at all six.
 - `function` on the whole DAC with the extracted core at all six.
 - `settle`, `psrr`, `supply`, `stability`, `disturb`, `speed_step`, `events` and `linearity` at sf and fs.
+- `disabled`, added after that run, at sf, fs, ff_hot_low and ss_cold_high with
+  `signoff sim signoff/outside_ci/crossings.toml disabled --corner sf,fs,ff_hot_low,ss_cold_high --samples 0` at
+  commit ff944b1. It is not in the crossing runs note, which `make crossings` now extends with it.
 
 Every run went through, with no "Timestep too small" and no failed measure, so the decoder's floating-node fault
 of the first cut is not seen at sf or fs any more.
@@ -29,7 +32,8 @@ of the first cut is not seen at sf or fs any more.
 
 - Every row of the specification and every row of our own that these benches print holds at every crossing. The
   worst function error is 0.75 mV at sf, the worst speed-change excursion 0.59 LSB at fs, and the worst INL
-  0.243 LSB at fs.
+  0.243 LSB at fs. With EN held low through the supply ramp, VDD draws 0.51 to 1.11 uA and VOUT stays under
+  4.3 mV.
 - The isolation buffer's own gain share of 80 dB is missed at ff_hot_low (79.55 dB at a 0.3 to 1.5 V input in
   low-power mode while sourcing). The INL row still holds, and the case stays in the pending list.
 - The output buffer's gain falls to 79.1 dB at ff_hot_low and sf, against 79.3 dB at ss_hot in the block runs, and its fast

@@ -163,3 +163,12 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   rises. The overshoot is gone in both speeds at tt. Enabling in low-power mode now settles in 5.4 us instead of
   3.3 us, because N1 and CC2 must discharge first, and the disabled current rises by about 0.8 uA. A stronger
   pull-up (1/0.4) drew 126 uA while disabled, and a kick capacitor from ON to N1 left 141 mV of overshoot.
+
+## Decoder node: time step too small in a disabled power-up
+- Seen in a probe deck before the bias repair (commit 7bf62de circuits): with EN held low, VDD ramped over 10 us
+  and a 50 ns largest step, the run stopped with "Timestep too small" at `db0` at 2.2 us at ss_cold.
+- Cause: not found. The ramp passes through the inverters' threshold with every code pin at 0 V, and the first
+  inverter of D0 is the node named in the entries above.
+- Status: the same deck, now the `disabled` bench, runs through at the four corners and at sf, fs, ff_hot_low and
+  ss_cold_high on the repaired circuits (commit ff944b1). Because the cause was not found, the bench stays in
+  `make` at tt so that a return is seen.
