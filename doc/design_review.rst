@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit work, and a second set of cases came later from a reading of the plan
 and the specification. A third set came from simulating the landed circuit (commit 9bfcdf3) in cases that no
 bench then covered. Every case was worked through step by step first. The last column names the bench, row or
-recorded run that now covers it. ``make blocks`` writes the block runs note, and ``make crossings`` the crossings
+recorded run that now covers it. ``make blocks`` writes the block runs note, and ``make crossings`` the crossing runs
 note. The README names the sign-off run whose figures it gives.
 
 First review
@@ -127,7 +127,8 @@ unless a row names another run.
        away, nearly all of it from the output buffer.
      - serious
      - The output buffer's input pair and mirror are 6.25 times larger at the same W/L, with RZ1 at 34 kOhm and
-       CC1 at 1.0 pF. Sigma 5.24 mV before (with the extracted core), 1.97 mV after, worst sample +4.10 mV.
+       CC1 at 1.0 pF. Sigma 5.24 mV before (with the extracted core), 1.97 and 2.64 mV after in two sets of 30
+       samples, worst sample 6.42 mV.
        Without mismatch the code-0 error is under 0.13 mV.
      - ``zero_code`` at every corner with eight samples; the zero-code spread note (30 samples at ss_hot).
    * - 3

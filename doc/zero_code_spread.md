@@ -23,4 +23,19 @@ its own uncertainty of zero (0.36 mV for 30 samples). Without mismatch (`--sampl
 code 0 is -0.04 mV at tt, -0.03 mV at ss_cold, -0.13 mV at ss_hot and +0.005 mV at ff_cold, well under the
 2 mV allowed.
 
-Commit: 08e8193 (schematic of the output buffer and bias block, extracted core)
+These figures were made on the circuits of commit 08e8193 without its 1 pF capacitor on the output buffer's IB
+line, which was added after this run. Commit 66f15fc then added a pull-up on N1 that is off while enabled. Neither
+device moves an operating point, but each takes its own mismatch draws, so every later device draws anew and the
+samples are a new set. We ran the same command at commit 575bcdf with the output folder `build/lead_zero30`:
+
+| figure | commit 08e8193 without the IB capacitor | commit 575bcdf |
+|---|---|---|
+| mean of VOUT - 0.3 V | -0.22 mV | +0.07 mV |
+| sigma | 1.97 mV | 2.64 mV |
+| worst sample | +4.10 mV (sample 28) | -6.42 mV (sample 7) |
+| limit over sigma | 10.2 | 7.6 |
+
+The two sigmas differ by more than the 13 % that 30 samples allow for each, so one of the sets is not typical.
+Both meet the plan's 3 mV for buffer E and the output buffer together, and the limit lies beyond six sigma in
+both. The CI run of commit 66f15fc, with the second set's seeds, gave its worst code-0 figure of 6.42 mV from
+the same sample 7.

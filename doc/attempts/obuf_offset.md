@@ -74,4 +74,4 @@ runs were single `disturb` runs at ss_cold.
 The extra 2 uA in fast mode is the replica diode of the precharge. The gain rose by about 7 dB with the longer
 mirror. The closed-loop bandwidth at ss_hot fell to 2.6 MHz, and settling still takes about 0.6 us.
 
-Commit: 08e8193 (schematic of the output buffer and bias block, extracted core)
+Commit: 08e8193 (schematic of the output buffer and bias block, extracted core). The function, supply, linearity and zero_code runs were made before the 1 pF capacitor on IB of that commit was added.

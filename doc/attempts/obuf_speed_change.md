@@ -96,4 +96,4 @@ Percentages are of the swing of the gate line, which sets the logarithm of each 
   Both now read the low-power figures partly in transition (settling optimistic, current slightly high).
 - A shorter filter raises the peaks about in proportion. Run 5 shows about 0.9 LSB at ff_cold with half the time.
 
-Commit: 08e8193 (schematic of the output buffer and bias block, extracted core)
+Commit: 08e8193 (schematic of the output buffer and bias block, extracted core). The function, supply, linearity and zero_code runs were made before the 1 pF capacitor on IB of that commit was added.
