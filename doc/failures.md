@@ -117,7 +117,8 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   codes (worse), a falling sweep (15 steppings at ff_cold, 38 by code 34 at tt), falling bits before the rising
   bit (20 and 24), and pins changed one at a time in eighths of a code (17 and 14 at ff_cold, 35 and 35 at
   ss_hot, slower there). A higher DC iteration limit (itl2 of 400) kept all 50 steppings and took 565 s against
-  192 s. None was adopted.
+  192 s. The fixed gmin ladder (gminsteps of 3) and source stepping alone (gminsteps of 0) both stopped at the
+  fourth code, and gminfactor of 100 changed nothing (50 steppings, 192 s). None was adopted.
 - Not fixed. The sweep stays a DC sweep with continuation, which is still about ten times faster than an operating
   point per code. The CI time of each configuration is recorded in the README.
 
