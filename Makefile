@@ -48,12 +48,20 @@ kit_rules: $(CORE_GDS)
 unit:
 	python3 -m unittest discover -s tests -t .
 
+# The configurations run side by side, so the drawn core's runs fill the cores that the whole DAC's last
+# benches and faults leave idle. Each log is printed whole once both have ended.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  start=$$(date +%s); \
-	  signoff run $$config -j $(JOBS) || status=1; \
-	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	@mkdir -p build/logs; rm -f build/logs/*.status; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); \
+	    signoff run $$config -j $(JOBS) > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	    echo "== $$config took $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
 
 # BLOCK BENCHES AT THE FOUR CORNERS
