@@ -72,9 +72,11 @@ DRC clean, LVS matched, and a worst tap INL (`core_taps`, limit 1 LSB) of 0.435 
 sample 5. Its planted layout fault (`tests/faults/core_swapped_inputs.patch`, the tree outputs routed to the
 wrong buffers) fails LVS.
 
-CI took 1896 s on 8 cores: 1661 s for `signoff/blatap.toml`, 213 s for `signoff/blatap_core.toml`, and the rest
-for the unit tests, the layout and the kit-rule script. Most of it is the 64 linearity runs, whose DC sweeps
-still fall back on gmin stepping at some codes (see the design failures note).
+CI took 1787 s on 8 cores at commit a9b025e (`bash .ci/run` on a clean clone), with the two configurations run
+side by side: 1763 s for `signoff/blatap.toml` and 467 s for `signoff/blatap_core.toml` alongside it. That run
+gave the same figures as the table above. An earlier run at commit 66f15fc, one configuration after the other,
+took 1896 s (1661 s and 213 s). Most of the time goes to the 64 linearity runs, whose DC sweeps still fall back
+on gmin stepping at some codes (see the design failures note).
 
 The isolation and output buffers have their own benches, `iso_block` and `obuf_block`. Their figures at the
 four corners are in `doc/block_runs.md` (`make blocks`, schematic). The benches at the crossings of the
