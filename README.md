@@ -92,7 +92,8 @@ specification's ranges and at sf and fs are in `doc/crossings.md`. The zero-code
 buffers (`layout/iso.tcl`) on the right, buffer E mirrored above buffer O. Each coarse segment is two unit resistors
 placed symmetrically about the middle of the array, so a linear gradient changes every segment by the same
 amount, and the string lies between dummy units inside a VSS guard ring. `make layout` writes
-`build/layout/blatap_core.gds` (22671 um2), which is never committed. Every bench of `signoff/blatap.toml`
+`build/layout/blatap_core.gds`, which is never committed. Its area is 22671 um2, as
+`signoff run signoff/blatap_core.toml` reported it at commits 66f15fc and a9b025e. Every bench of `signoff/blatap.toml`
 simulates the core from its extraction (capacitance only), and `signoff/blatap_core.toml` signs the core off
 alone with DRC, LVS and the `core_taps` row. `scripts/kit_rules.py` measures the kit's latch-up tie distance
 (LU.b) and the space beside wide metal on the same GDS. The picture is made by `scripts/plot_layout.py`
@@ -146,4 +147,5 @@ to OUT, and the stability bench opens each loop at that wire with its real loads
 CI runs `.ci/run`, which installs what is missing, calls `make test` and prints `signoff/pending`.
 
 A training sweep should start at least 45 us after FAST rises. The bias currents ramp through a filter after
-every speed change (99 % within 26 to 43 us), so that the held output stays within 1 LSB.
+every speed change (99 % within 26 to 43 us, from a scratch bench on the schematic of the bias block
+that commit 08e8193 holds, given in the output buffer speed-change attempts note), so that the held output stays within 1 LSB.
