@@ -10,7 +10,8 @@ export PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/blatap_core.gds
 
-.PHONY: all tt generated test unit layout kit_rules signoff blocks crossings $(CROSSING_RUNS) clean
+.PHONY: all tt generated test unit layout kit_rules signoff blocks crossings $(CROSSING_RUNS) model_runs sweep yield \
+	datasheet clean
 
 all: tt
 
@@ -102,6 +103,33 @@ crossings_obuf: layout
 crossings_skewed: layout
 	signoff sim signoff/outside_ci/crossings.toml $(filter-out function,$(TT_BENCHES)) --corner sf,fs --samples 0 --out build/$@ -j $(JOBS)
 	signoff sim signoff/outside_ci/crossings.toml linearity --corner sf,fs --samples 2 --out build/$@_linearity -j $(JOBS)
+
+# REAL-NUMBER MODEL OUTSIDE CI
+# The model bench fits the model at tt and at ss_hot, the slowest corner, and compares it with the transistors.
+MODEL_RUNS := build/model_runs/spec/model
+YIELD_CORNER := ss_hot
+
+model_runs: layout
+	signoff sim signoff/blatap.toml model --corner tt,$(YIELD_CORNER) --out build/model_runs -j $(JOBS)
+
+sweep: model_runs
+	python3 -m model.sweep --params tt=$(MODEL_RUNS)/tt/params.txt $(YIELD_CORNER)=$(MODEL_RUNS)/$(YIELD_CORNER)/params.txt \
+	  --out doc/sweep.md --command "make sweep" --folder build/sweep
+
+# 30 mismatch samples of the block simulations give the spread of the model's static parameters, and the eight
+# samples of the whole DAC that CI takes at the same corner are simulated again for comparison.
+yield: model_runs
+	signoff sim signoff/blatap.toml model_spread --corner $(YIELD_CORNER) --samples 30 --out build/yield/spread -j $(JOBS)
+	signoff sim signoff/blatap.toml linearity --corner $(YIELD_CORNER) --samples 8 --out build/yield/linearity -j $(JOBS)
+	python3 -m model.yields --samples 'build/yield/spread/spec/model_spread/$(YIELD_CORNER)_sample_*/static.txt' \
+	  --nominal $(MODEL_RUNS)/$(YIELD_CORNER)/params.txt --values build/yield/linearity/spec/values.csv \
+	  --corner $(YIELD_CORNER) --out doc/yield.md --csv build/yield/draws.csv --command "make yield"
+
+# DATASHEET PLOTS OUTSIDE CI
+# needs matplotlib, and the runs of make test, make yield and the tt run below
+datasheet:
+	signoff sim signoff/blatap.toml psrr speed_step --corner tt --out build/datasheet -j $(JOBS)
+	python3 scripts/plot_datasheet.py build/signoff/blatap build/datasheet build/yield
 
 clean:
 	rm -rf build
