@@ -19,6 +19,9 @@ VD7 sd7 0 {vdd}
 .control
 ac dec 20 100 100meg
 let gain_db = db(v(vout))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt gain_db
 meas ac g10k find gain_db at=10k
 meas ac g1m find gain_db at=1meg
 let at_10k_db = -g10k

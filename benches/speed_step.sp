@@ -23,8 +23,11 @@ VD6 sd6 0 pwl(0 0 70u 0 70.001u {vdd})
 VD7 sd7 0 pwl(0 0 35u 0 35.001u {vdd})
 
 .control
-save v(vout)
+save v(fast) v(vout)
 tran 5n 105u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata speed_step.txt v(fast) v(vout)
 
 * Every figure starts from a value that fails, so a measure that fails cannot pass.
 let lsb = 4.6875m
