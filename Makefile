@@ -105,12 +105,12 @@ crossings_skewed: layout
 	signoff sim signoff/outside_ci/crossings.toml linearity --corner sf,fs --samples 2 --out build/$@_linearity -j $(JOBS)
 
 # REAL-NUMBER MODEL OUTSIDE CI
-# The model bench fits the model at tt and at ss_hot, the slowest corner, and compares it with the transistors.
+# The model bench at the four corners; the sweep takes tt and ss_hot, the slowest corner, and the yield ss_hot.
 MODEL_RUNS := build/model_runs/spec/model
 YIELD_CORNER := ss_hot
 
 model_runs: layout
-	signoff sim signoff/blatap.toml model --corner tt,$(YIELD_CORNER) --out build/model_runs -j $(JOBS)
+	signoff sim signoff/blatap.toml model --corner tt,ss_cold,ss_hot,ff_cold --out build/model_runs -j $(JOBS)
 
 sweep: model_runs
 	python3 -m model.sweep --params tt=$(MODEL_RUNS)/tt/params.txt $(YIELD_CORNER)=$(MODEL_RUNS)/$(YIELD_CORNER)/params.txt \

@@ -56,7 +56,9 @@ def draws(samples, count, seed):
 def draw_figures(volts):
     """Figures of one draw, the worst of both speeds."""
     per_speed = [linearity.figures(np.asarray(volts[speed])) for speed in SPEEDS]
+    zero = max((volts[speed][0] - linearity.ZERO_V for speed in SPEEDS), key=abs)
     return {
+        "zero_v": zero,
         "dnl_lsb": max(figures["dnl_lsb"] for figures in per_speed),
         "inl_lsb": max(figures["inl_lsb"] for figures in per_speed),
         "min_step_lsb": min(figures["min_step_lsb"] for figures in per_speed),
@@ -140,6 +142,10 @@ def report(args, corner, sample_count, results, bounds, transistors):
 
     failures = [(index + 1, name) for index, result in enumerate(results) for name in ROWS
                 if not passes(result[ROWS[name][0]], bounds[name])]
+    zero = np.array([result["zero_v"] for result in results]) * 1e3
+    lines += ["", f"The code-0 error with its sign, VOUT(0) - 0.3 V in the worse speed, has a mean of {zero.mean():.3g} mV "
+              f"and a sigma of {zero.std(ddof=1):.3g} mV."]
+
     lines += ["", "## Failed draws", ""]
     if failures:
         lines += [f"- draw {index}: {name}" for index, name in failures]

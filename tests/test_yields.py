@@ -55,6 +55,11 @@ class Figures(unittest.TestCase):
             figures = yields.draw_figures({"fast": fast, "lp": lp})
             self.assertAlmostEqual(figures["inl_lsb"], 0.002 / 0.0046875, delta=0.01)
 
+    def test_signed_code_zero_error_is_the_larger_in_both_orders(self):
+        ideal = 0.3 + 0.0046875 * np.arange(256)
+        for fast, lp in ((ideal + 0.001, ideal - 0.002), (ideal - 0.002, ideal + 0.001)):
+            self.assertAlmostEqual(yields.draw_figures({"fast": fast, "lp": lp})["zero_v"], -0.002, places=9)
+
     def test_bounds(self):
         self.assertTrue(yields.passes(0.5, (None, 0.5, False)))
         self.assertFalse(yields.passes(0.51, (None, 0.5, False)))
