@@ -34,7 +34,9 @@ IBIAS ─ [bias: one current per amplifier, x1 fast, x1/5 low-power, off with EN
 ## Results
 
 The figures below come from the sign-off run that CI makes, `signoff run signoff/blatap.toml` at commit 66f15fc
-(`bash .ci/run` on a clean clone). Every bench simulates `blatap_core` from its extracted layout (capacitance
+(`bash .ci/run` on a clean clone), except the three model rows, which come from the model bench at the four
+corners at commit 5c7fa53 (`signoff sim signoff/blatap.toml model`). The datasheet (`doc/datasheet.md`) gives
+every row's least, typical and greatest figure in both speeds, the model's parameters, the yield and the plots. Every bench simulates `blatap_core` from its extracted layout (capacitance
 only) and the other blocks from their schematics with estimated wire loads. Each figure is the worst over the four
 corners (tt; ss at 3.0 V and -40 C; ss at 3.0 V and 105 C; ff at 3.6 V and -40 C), over both speeds where the
 row has them, and over eight fixed-seed mismatch samples for the static rows.
@@ -59,13 +61,16 @@ row has them, and over eight fixed-seed mismatch samples for the static rows.
 | speed_to_fast | recovery after FAST rises, codes 0, 128, 255 (own row) | <= 2 us | 0.128 us | ff_cold | extracted core |
 | speed_to_lp | recovery after FAST falls, codes 0, 128, 255 (own row) | <= 20 us | 0.033 us | ff_cold | extracted core |
 | speed_peak | peak excursion at a speed change (own row) | <= 1 LSB | 0.573 LSB | ff_cold | extracted core |
-| model_settle | model settling against transistors | <= 15 % | not measured | model not built | pending |
-| model_static | model static output against transistors | <= 0.5 LSB | not measured | model not built | pending |
+| model_settle | model settling against transistors | <= 15 % | 9.9 % | tt, fast fall | model against extracted core |
+| model_static | model static output against transistors, 16 codes | <= 0.5 LSB | 0.011 LSB | ss_hot | model against extracted core |
+| model_inl | INL of the fitted model, 256 codes (own row) | <= 1 LSB | 0.005 LSB | ss_hot | model |
 
-In the same run both planted faults were caught. The decoder fault (`tests/faults/dec_xor_phase.patch`, the XOR
+In the same run both planted faults of that commit were caught. The decoder fault (`tests/faults/dec_xor_phase.patch`, the XOR
 of fine bit 3 with k0 in the wrong phase) turned function_tt from met to missed, and the output buffer fault
 (`tests/faults/obuf_plate_on_out.patch`, both plates of the low-power capacitor at OUT in fast mode) turned
-speed_peak from met to missed.
+speed_peak from met to missed. The fine-string fault (`tests/faults/fstring_length_typo.patch`, one unit typed
+ten times too long) is caught by the model's own INL row, model_inl: 3.19 LSB at tt in a scratch run on a patched
+copy.
 
 The drawn core signs off alone in `signoff run signoff/blatap_core.toml` at the same commit: SIGNOFF PASS, with
 DRC clean, LVS matched, and a worst tap INL (`core_taps`, limit 1 LSB) of 0.435 LSB at ss_hot, low-power,
@@ -99,11 +104,20 @@ alone with DRC, LVS and the `core_taps` row. `scripts/kit_rules.py` measures the
 (LU.b) and the space beside wide metal on the same GDS. The picture is made by `scripts/plot_layout.py`
 (`make doc/img/blatap_core.png`).
 
-## Not built yet
+## Real-number model
 
-The real-number model and its bench, the model-caught planted fault, the yield and sweep targets and the datasheet
-are not built. Every such part, and every design share that is missed, is listed in `signoff/pending`, which CI
-prints.
+`model/blatap.sv` is a real-number SystemVerilog model of the DAC for Icarus Verilog 13. The `model` bench fits
+its taps, fine-string fractions, output offset, slew rates and bandwidths at each corner from block simulations,
+and compares it with the whole DAC on transistors. `make sweep` runs a full training sweep on it (`doc/sweep.md`:
+a 90 ns step period at tt and ss_hot, 23.04 us for all 256 codes) and `make yield` runs 500 mismatch draws
+(`doc/yield.md`: every draw meets the DNL, INL, monotonic and code-0 rows at ss_hot, and 98 % meet the INL
+stretch row). Both are described in the datasheet.
+
+## Open items
+
+Two of the isolation buffer's own design shares are missed, its 80 dB gain share at one range crossing and its
+0.35 us settling share, while the rows that they serve are met. Both stand in `signoff/pending`, which CI prints,
+with their figures and the attempts note that records what was tried.
 
 ## Layout of the project
 
@@ -113,10 +127,11 @@ prints.
 | `layout/` | the Magic Tcl scripts that draw `blatap_core` |
 | `benches/` | plain ngspice decks, one per figure group, and `fixture.inc` for the whole DAC |
 | `measure/` | DNL, INL, settling and the core's tap INL from the decks' data files, run as post scripts |
+| `model/` | the real-number model and its testbench, the model bench's fit and runs, the sweep and the yield |
 | `scripts/` | generators of the regular netlists and stimuli, the EXTBlock step, the kit-rule script and the layout picture |
 | `signoff/` | the sign-off configurations, the locked limits, the corners outside CI and the pending list |
-| `tests/` | unit tests of `measure/` and of the kit-rule script, their cases, and the planted fault patches |
-| `doc/` | design review table, design failures, attempts, block runs, crossings, zero-code spread |
+| `tests/` | unit tests of `measure/`, `model/` and the kit-rule script, their cases, and the planted fault patches |
+| `doc/` | datasheet, design review table, design failures, attempts, block runs, crossings, zero-code spread, sweep and yield |
 
 The trees, the decoder, the function deck and the settle stimulus are written by scripts in `scripts/`, and each
 says so in its first lines. Every other netlist is written by hand.
@@ -131,7 +146,9 @@ to OUT, and the stability bench opens each loop at that wire with its real loads
 - KLayout's Python module (`klayout.db`), for the kit-rule script and the layout picture
 - `signoff`, the project's sign-off tool. It is needed for every bench. Its last line decides, and only
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+- Icarus Verilog 13 (`iverilog`, `vvp`), for the model. Debian's Icarus 12 cannot run its testbench.
 - Python 3 with NumPy, GNU make and patch
+- matplotlib, only for the datasheet's plots (`make datasheet`), installed with `python3 -m pip install matplotlib`
 
 ## Use
 
@@ -143,6 +160,10 @@ to OUT, and the stability bench opens each loop at that wire with its real loads
 | `make kit_rules` | measures LU.b and the wide-metal spacing on the drawn core |
 | `make blocks` | runs the buffer benches at the four corners and rewrites `doc/block_runs.md` |
 | `make crossings` | runs the benches at the crossings of the specification's ranges and at sf and fs, outside CI, and rewrites `doc/crossing_runs.md` |
+| `make model_runs` | runs the model bench at the four corners |
+| `make sweep` | runs a full training sweep on the model at tt and ss_hot and rewrites `doc/sweep.md` |
+| `make yield` | runs 30 mismatch samples of the block simulations and eight of the whole DAC at ss_hot, then 500 model draws, and rewrites `doc/yield.md` |
+| `make datasheet` | simulates the supply rejection and speed-step curves at tt and draws the datasheet's plots from the runs of `make test`, `make yield` and that run |
 
 CI runs `.ci/run`, which installs what is missing, calls `make test` and prints `signoff/pending`.
 

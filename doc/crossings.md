@@ -22,8 +22,8 @@ except in `linearity`, which runs two fixed-seed samples.
 - `function` on the whole DAC with the extracted core at all six.
 - `settle`, `psrr`, `supply`, `stability`, `disturb`, `speed_step`, `events` and `linearity` at sf and fs.
 - `disabled`, added after that run, at sf, fs, ff_hot_low and ss_cold_high with
-  `signoff sim signoff/outside_ci/crossings.toml disabled --corner sf,fs,ff_hot_low,ss_cold_high --samples 0` at
-  commit ff944b1. It is not in the crossing runs note, which `make crossings` now extends with it.
+  `signoff sim signoff/outside_ci/crossings.toml disabled --corner sf,fs,ff_hot_low,ss_cold_high --samples 0` on
+  the circuits of commit ff944b1, with the bench as it landed in the next commit, 575bcdf. It is not in the crossing runs note, which `make crossings` now extends with it.
 
 Every run went through, with no "Timestep too small" and no failed measure, so the decoder's floating-node fault
 of the first cut is not seen at sf or fs any more.

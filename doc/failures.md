@@ -121,6 +121,12 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   fourth code, and gminfactor of 100 changed nothing (50 steppings, 192 s). None was adopted.
 - Not fixed. The sweep stays a DC sweep with continuation, which is still about ten times faster than an operating
   point per code. The CI time of each configuration is recorded in the README.
+- Eased since: the sparse solver KLU (`klu` in the whole DAC's simulator options) keeps the same steppings (37 and
+  53 in two tt samples in fast mode) but solves each matrix faster. The two samples took 128 s against 163 s
+  (`signoff sim signoff/blatap.toml linearity --corner tt --samples 2 --at speed=1`, with and without `klu`, run
+  side by side at commit 927d183), and every figure of the two runs agreed to the six digits printed. Every tt figure
+  of the other benches agreed with the CI run at 37a7965 to within 0.0001 dB in supply rejection and exactly
+  otherwise (`signoff sim` of those benches at tt with `klu`). The drawn core's own configuration gained nothing from it and keeps the default.
 
 ## Output buffer: low-power capacitor closed with the wrong charge
 - Seen in the `speed_step` bench at tt: with code 255 held, VOUT fell by 509 mV (109 LSB) when FAST fell and took
@@ -171,5 +177,5 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
 - Cause: not found. The ramp passes through the inverters' threshold with every code pin at 0 V, and the first
   inverter of D0 is the node named in the entries above.
 - Status: the same deck, now the `disabled` bench, runs through at the four corners and at sf, fs, ff_hot_low and
-  ss_cold_high on the repaired circuits (commit ff944b1). Because the cause was not found, the bench stays in
+  ss_cold_high on the repaired circuits (commit ff944b1, with the bench as it landed at 575bcdf). Because the cause was not found, the bench stays in
   `make` at tt so that a return is seen.

@@ -1,0 +1,270 @@
+# blatap datasheet
+
+blatap is an 8-bit dual-resistor-string voltage DAC for IHP SG13G2, built as hard IP to bias the varactors of
+an optical receiver's continuous-time equalizer. A 16-segment coarse string between VREFL and VREFH feeds two
+isolation buffers, odd taps to one and even taps to the other, and a 16-step fine string between the buffers
+feeds the output buffer. The odd and even steering keeps the output monotonic whatever the buffer offsets are,
+and nothing is trimmed. FAST selects fast mode for training sweeps or low-power mode for static hold, and EN low
+turns every bias off and pulls VOUT to VSS.
+
+## Function
+
+The code is D7..D0, with D7..D4 selecting the coarse segment and D3..D0 the fine step. The output follows
+
+    VOUT = VREFL + code x (VREFH - VREFL) / 256,    code = 128 D7 + 64 D6 + ... + 2 D1 + D0
+
+With the references at 0.3 V and 1.5 V one LSB is 4.6875 mV, code 0 gives 0.3 V and code 255 gives 1.4953 V
+(VREFH less one LSB). There is no clock and no register. VOUT follows the code pins directly.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V, 0 V | the only supply (the substrate is VSS) |
+| VREFL, VREFH | input | 0.3 V, 1.5 V | ends of the coarse string (VREFH sources about 10 uA) |
+| IBIAS | input | 0.7 to 1.0 V | 5 uA into a diode-connected NMOS |
+| D7..D0 | input | 0 or VDD | code |
+| FAST | input | 0 or VDD | high for fast mode, low for low-power mode |
+| EN | input | 0 or VDD | low turns every bias off and pulls VOUT to VSS |
+| VOUT | output | 0.3 to 1.5 V | DAC output, for 5 pF in parallel with 1 MOhm |
+
+The digital pins swing to VDD because VDD is the only supply. The devices are sg13_hv MOSFETs, rppd resistors
+and MIM capacitors, and the range is -40 to 105 C.
+
+## Performance in both speeds
+
+The figures in this section come from the sign-off run that CI makes, `bash .ci/run` on a clean clone at
+commit 37a7965, which runs `signoff run signoff/blatap.toml`. Every bench simulates the drawn core (the coarse
+string, both coarse trees and both isolation buffers) from its extracted layout with capacitance only, and the
+fine string, fine tree, decoder, output buffer and bias block from their schematics with estimated wire loads.
+Every figure in the two tables below is therefore from the extracted core and schematic blocks. The run's
+values file labels every row "schematic", although the core in every bench is the extracted one.
+
+The run covers four corners. The static rows also take eight fixed-seed mismatch samples at each corner and
+speed, and the other rows run without mismatch.
+
+| corner | transistors | VDD | temperature | rppd and MIM |
+|---|---|---|---|---|
+| tt | tt | 3.3 V | 27 C | typical |
+| ss_cold | ss | 3.0 V | -40 C | wcs |
+| ss_hot | ss | 3.0 V | 105 C | wcs |
+| ff_cold | ff | 3.6 V | -40 C | bcs |
+
+Each row gives the least and greatest value over the corners and samples, and the mean at tt (over its eight
+samples where the row has them). The rows and limits are locked with the specification, except the three
+speed-change rows, which the project adds in its own configuration. `python3 scripts/datasheet_table.py
+build/signoff` generated both tables from that run.
+
+| figure | row | fast limit | fast min | fast tt | fast max | low-power limit | low-power min | low-power tt | low-power max |
+|---|---|---|---|---|---|---|---|---|---|
+| \|DNL\| over all 256 codes | `dnl` | <= 0.5 LSB | 0.0136 | 0.0222 | 0.034 | <= 0.5 LSB | 0.012 | 0.0228 | 0.0359 |
+| \|INL\| after an endpoint fit | `inl` | <= 1 LSB | 0.108 | 0.252 | 0.358 | <= 1 LSB | 0.109 | 0.257 | 0.373 |
+| \|INL\| after an endpoint fit, stretch | `inl_stretch` | <= 0.5 LSB | 0.108 | 0.252 | 0.358 | <= 0.5 LSB | 0.109 | 0.257 | 0.373 |
+| smallest step between adjacent codes | `monotonic` | >= 0 LSB | 0.966 | 0.98 | 0.989 | >= 0 LSB | 0.964 | 0.98 | 0.99 |
+| \|VOUT(0) - 0.3 V\| | `zero_code` | <= 20 mV | 0.258 | 2.46 | 6.42 | <= 20 mV | 0.218 | 2.06 | 5.32 |
+| settling of 0-255-0 steps to 0.5 LSB | `settle_fast, settle_lp` | <= 2 us | 0.586 | 0.733 | 0.906 | <= 20 us | 2.97 | 3.66 | 4.5 |
+| current, reference and bias included, code 255 | `current_fast, current_lp` | <= 170 uA | 109 | 109 | 109 | <= 60 uA | 34.1 | 34.1 | 34.1 |
+| phase margin, isolation buffers | `pm_iso` | >= 55 deg | 93.5 | 97.5 | 104 | >= 55 deg | 73.2 | 76.3 | 81.5 |
+| phase margin, output buffer | `pm_out` | >= 55 deg | 71.5 | 78.1 | 83.6 | >= 55 deg | 75.3 | 77.3 | 79.8 |
+| recovery to 0.5 LSB after a change into this speed | `speed_to_fast, speed_to_lp` | <= 2 us | 0 | 0 | 0.128 | <= 20 us | 0 | 0 | 0.0332 |
+
+| figure | row | speed | limit | min | tt | max |
+|---|---|---|---|---|---|---|
+| supply rejection at 10 kHz, code 128 | `psrr_10k` | fast | >= 45 dB | 54.9 | 56.6 | 58.1 |
+| supply rejection at 1 MHz, code 128 | `psrr_1m` | fast | >= 20 dB | 35.3 | 35.8 | 36.1 |
+| disturbance, 50 mV 10 MHz on VDD, stretch | `disturb` | fast | <= 1 LSB | 0.576 | 0.653 | 0.788 |
+| whole-circuit error, tt row | `function_tt` | both | <= 20 mV | 0.456 | 0.456 | 0.456 |
+| whole-circuit error | `function` | both | <= 20 mV | 0.249 | 0.456 | 1.12 |
+| peak excursion at a speed change | `speed_peak` | both | <= 1 LSB | 0.423 | 0.465 | 0.573 |
+| model settling against the transistors' | `model_settle` | both | <= 15 % | not measured | not measured | not measured |
+| model static output against the transistors' | `model_static` | both | <= 0.5 LSB | not measured | not measured | not measured |
+
+Note the following about these rows:
+
+- The current rows are specified at tt only. They are read at code 255, where the load draws the most.
+- A recovery of 0 us means that VOUT never left the 0.5 LSB band of the held code.
+- Stretch rows are printed and gate nothing. Both are met.
+- The model rows are not measured because the real-number model is not built yet. The run therefore ends
+  SIGNOFF OPEN. Every other row is met.
+
+The benches at the crossings of the specification's ranges and at sf and fs are in the crossing runs note, and
+the code-0 output over 30 mismatch samples is in the zero-code spread note.
+
+The plots below are drawn by `scripts/plot_datasheet.py`, which takes the run folders and prints the run behind
+each plot. It needs matplotlib. We ran it on the CI run's `build/signoff/blatap` and on `build/h_sheet/run`.
+
+### Static transfer
+
+![Transfer curve, INL and DNL](img/datasheet_transfer.png)
+
+Transfer curve, INL after an endpoint fit and DNL at tt in fast mode, mismatch sample 1 (extracted core,
+schematic blocks). Data from `spec/linearity/tt_speed_1_sample_1` of the sign-off run at commit 37a7965.
+
+The INL rises and falls with a period of two segments (32 codes). This is the pattern that the offset difference
+of the two isolation buffers makes, on top of the coarse string's own mismatch, and an endpoint fit cannot remove
+it. The difference changes the width of alternate segments but makes no step at a segment boundary, and DNL
+sees only a sixteenth of it.
+
+### Settling
+
+![Settling of full-scale steps in both speeds](img/datasheet_settle.png)
+
+Full-scale steps from code 0 to 255 and back in both speeds at tt and ss_hot, zoomed to 3 LSB around the final
+value (extracted core, schematic blocks). The grey band is the 0.5 LSB settling band, and each legend gives the
+settling time that the project's measurement finds. Data from `spec/settle/tt` and `spec/settle/ss_hot` of the
+sign-off run at commit 37a7965.
+
+### Supply rejection
+
+![Supply rejection against frequency](img/datasheet_psrr.png)
+
+Rejection from VDD to VOUT at code 128 in fast mode at tt (extracted core, schematic blocks). Data from
+`signoff sim signoff/blatap.toml psrr speed_step --corner tt --out build/h_sheet/run -j 2` on the circuits of
+commit 37a7965, with the psrr and speed_step decks writing their data files. Those lines change no printed
+figure, and both benches printed the sign-off run's tt figures exactly.
+
+## Speed changes
+
+FAST may change while a code is held, as it does at the end of every training sweep. After each change the bias
+currents ramp through a two-section filter, reaching 99 % of their new values within 26 to 43 us over the four
+corners (schematic bias block with the extracted core, a scratch bench at commit 08e8193, given in the output
+buffer speed-change attempts note). A training sweep should therefore start at least 45 us after FAST rises.
+Earlier steps run on part of the fast bias and settle more slowly than the settling row states.
+
+![Output while FAST changes with a code held](img/datasheet_speed_step.png)
+
+VOUT less its value just before FAST falls, at codes 0, 128 and 255, while FAST falls and rises again at tt
+(extracted core, schematic blocks). The bump about 2.5 us after FAST falls coincides with the delayed switches
+of the output buffer's compensation (about 2 us) and of the bias reference (about 3 us), given in the design
+failures note. The slow movement follows the bias ramp. The `speed_peak` row takes each excursion from the
+value at the end of each hold instead. Data from the same `build/h_sheet/run` as the supply rejection plot.
+
+## Supply current
+
+| current at tt | fast | low-power | source |
+|---|---|---|---|
+| VDD, VREFH and IBIAS together, code 255 | 109.1 uA | 34.1 uA | sign-off run, extracted core, schematic blocks |
+| limit | 170 uA | 60 uA | specification |
+| each isolation buffer in its own bench | 25.1 uA | 5.0 uA | block runs note, schematic |
+| output buffer in its own bench | 42.1 uA | 8.4 uA | block runs note, schematic |
+
+The block figures come from `make blocks` at commit a02b2c8, whose circuits are those of 37a7965, with an ideal
+bias current in each bench. The rest, about 17 uA in fast mode and 16 uA in low-power mode, goes to the coarse
+string (1.2 V across about 122 kOhm, 9.8 uA by calculation), the 5 uA into IBIAS and the bias branches. The
+low-power current is read 50 us after FAST falls, once the bias has settled.
+
+With EN held low through a supply ramp, VDD draws 0.51 to 1.11 uA and VOUT stays under 4.3 mV at sf, fs,
+ff_hot_low and ss_cold_high (extracted core, schematic blocks, from
+`signoff sim signoff/outside_ci/crossings.toml disabled --corner sf,fs,ff_hot_low,ss_cold_high --samples 0` on
+the circuits of commit ff944b1 with the bench of 575bcdf, given in the crossings note). The `disabled` bench has no row and the sign-off run does not
+run it. No disabled current at the four sign-off corners is recorded.
+
+## Area
+
+The drawn core measures 22671 um2, as `signoff run signoff/blatap_core.toml` reported it in the same CI run
+(drawn layout). That configuration signs the core off alone: DRC clean, LVS matched, and its tap INL row met.
+
+![blatap_core as drawn](img/blatap_core.png)
+
+The other blocks are not drawn yet. We estimate each from the device area of its schematic (W x L of every
+MOSFET, rppd resistor and MIM capacitor), scaled by the drawn core's ratio of area to device area, 2.05. The
+total leaves out the wiring between blocks and any ring or pad frame around the macro. The table was generated
+by the same `python3 scripts/datasheet_table.py build/signoff`.
+
+| block | device area (um2) | area (um2) | source |
+|---|---|---|---|
+| `blatap_dec` | 68 | 138 | estimate |
+| `blatap_bias` | 6555 | 13437 | estimate |
+| `blatap_core` | 11060 | 22671 | drawn |
+| `blatap_fstring` | 693 | 1421 | estimate |
+| `blatap_ftree` | 78 | 159 | estimate |
+| `blatap_obuf` | 4239 | 8689 | estimate |
+| `blatap` | 22692 | 46515 | estimate |
+
+The bias block is the largest of the estimated blocks because its filter holds two 3 pF capacitors and two
+800 kOhm resistors.
+
+## Real-number model
+
+`model/blatap.sv` is a real-number SystemVerilog model of the whole DAC for Icarus Verilog 13. It has the DAC's
+code, FAST and EN inputs and gives VOUT, VE and VO as reals. Its static output is
+
+    VOUT = VE + (VO - VE) x phi(t) + offset
+
+where VE and VO are the coarse taps that the code steers to each isolation buffer, t is the fine tap (f on even
+segments, 16 - f on odd ones) and phi(t) is the share of the fine string below F(t). Each buffer follows its
+target at its slew rate until the error is small enough for its bandwidth, and then as a first-order system. The
+model steps every 1 ns, and the exponential update is exact in the linear region.
+
+The `model` bench of `signoff/blatap.toml` fits the parameters at each corner from block simulations: the 17 taps
+in both speeds from the drawn core with its real loads, the fine string's 16 segment fractions, the output
+buffer's offset, and the slew rate and bandwidth of the isolation and output buffers in both speeds. It then
+runs the whole DAC on transistors and the model on the same stimuli. The slew rates are effective values. Each is
+the rate at which the model's full-scale step settles to 0.5 LSB when the block's own step does, so they lie below
+the slopes on the waveforms (3.1 against about 4.5 V/us for the output buffer's rising step at tt) and must not be
+quoted as the buffers' slew rates.
+
+The figures below are from `signoff sim signoff/blatap.toml model --corner tt,ss_hot` (run by `make sweep`) and
+the same command with `--corner ss_cold,ff_cold`, both at commit 5c7fa53. `make model_runs` now runs all four. The transistor side is the
+extracted core with schematic blocks, and the rest is model.
+
+| corner | settling, transistors (fast rise, fast fall, lp rise, lp fall), us | settling, model, us | worst settling difference (limit 15 %) | worst static difference at 16 codes (limit 0.5 LSB) | model INL (limit 1 LSB) |
+|---|---|---|---|---|---|
+| tt | 0.733, 0.597, 3.60, 3.66 | 0.728, 0.656, 3.45, 3.60 | 9.9 % | 0.009 LSB | 0.002 LSB |
+| ss_cold | 0.834, 0.770, 3.86, 3.87 | 0.852, 0.766, 3.75, 3.82 | 2.9 % | 0.008 LSB | 0.002 LSB |
+| ss_hot | 0.906, 0.793, 4.41, 4.50 | 0.972, 0.734, 4.24, 4.42 | 7.5 % | 0.011 LSB | 0.005 LSB |
+| ff_cold | 0.586, 0.579, 2.90, 2.97 | 0.596, 0.603, 2.80, 2.88 | 4.2 % | 0.008 LSB | 0.001 LSB |
+
+| parameter | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| output buffer offset, fast and low-power, uV | 60, 32 | 37, 22 | 78, 37 | 44, 28 |
+| isolation buffers, fast: rise and fall rate (V/us), bandwidth (MHz) | 3.03, 3.96, 2.23 | 3.14, 4.71, 1.68 | 1.81, 3.14, 3.38 | 4.13, 3.96, 2.45 |
+| isolation buffers, low-power | 0.62, 0.52, 1.19 | 0.58, 0.50, 1.07 | 0.57, 0.46, 0.87 | 0.73, 0.72, 0.81 |
+| output buffer, fast | 3.10, 4.89, 3.16 | 4.34, 5.44, 2.41 | 4.84, 4.55, 2.23 | 3.15, 7.23, 3.97 |
+| output buffer, low-power | 0.48, 0.46, 0.60 | 0.42, 0.42, 0.58 | 0.42, 0.41, 0.42 | 0.55, 0.53, 0.88 |
+
+The model's INL is small because the fit has no mismatch. A slip in the fine string (one unit typed ten times too
+long, `tests/faults/fstring_length_typo.patch`) raised the model's INL at tt to 3.19 LSB in a scratch run on a
+patched copy (`signoff sim signoff/blatap.toml model --corner tt`), and CI plants it as the fault of the
+`model_inl` row.
+
+### Training sweep
+
+`make sweep` runs the model through codes 0 to 255 in fast mode at tt and ss_hot and then pulls FAST low with
+code 255 held. The shortest step period at which every code settles to 0.5 LSB before the next is 90 ns at both
+corners, so a full sweep takes 23.04 us. Codes just past a segment boundary are the first to miss at a shorter
+period. When FAST falls the model's output moves by at most 0.42 LSB (ss_hot). Note that the model switches its
+parameters at once, while the circuit's bias ramps for 26 to 43 us after a speed change, so a sweep must still
+start 45 us after FAST rises. The results are in the training sweep note (`doc/sweep.md`).
+
+### INL yield
+
+`make yield` draws the model's static parameters 500 times from the mean and covariance of 30 mismatch samples
+of the block simulations at ss_hot (the drawn core's taps in both speeds, the fine string and the output buffer's
+offset) and judges each draw on the worse speed. Every draw meets the DNL, INL, monotonic and code-0 rows, and
+490 of 500 meet the 0.5 LSB INL stretch row. INL has a mean of 0.22 LSB, a sigma of 0.11 LSB and a worst draw of
+0.72 LSB. The eight transistor samples that CI takes at ss_hot lie inside the spread for DNL, INL and the
+smallest step. At code 0 three of them (4.9 to 6.4 mV) lie in the worst 3 % of the draws, whose signed sigma is
+2.2 mV, while the whole DAC's own 30 samples in the zero-code spread note give 2.64 mV. The model's code-0
+spread, taken from separate block samples, is therefore somewhat narrow. The full results are in the yield note
+(`doc/yield.md`).
+
+![Yield histograms](img/datasheet_yield.png)
+
+Figures of 500 model draws at ss_hot (model, with parameter spreads from the extracted core and schematic
+blocks), from `make yield` at commit 927d183, drawn by `python3 scripts/plot_datasheet.py build/yield --plot yield`.
+
+## Later work
+
+### Second output
+
+The specification plans a second output that shares the coarse string, for a differential bias pair. The coarse
+trees drive only the gates of the isolation buffers' input pairs. A second set of trees would therefore load the
+string taps with capacitance but draw no steady current from them. The change alters the architecture and goes
+through the design review before any circuit work.
+
+### Core-voltage interface
+
+The digital pins now swing from 0 to VDD, because the specification names VDD as the only supply. A later mode
+adds level shifters so that the code, FAST and EN can come from core-voltage logic. The decoder is built from
+sg13_hv transistors and runs at VDD. The shifters would sit ahead of its input inverters.
