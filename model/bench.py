@@ -48,6 +48,8 @@ def settle_error(transistors, modelled):
     """Worst relative difference of settling time in percent, over both speeds and both directions."""
     worst = (-1.0, None)
     for name in SETTLE_FIGURES:
+        if name not in transistors or name not in modelled:
+            raise model.ModelError(f"no {name} to compare")
         if not transistors[name] > 0:
             raise model.ModelError(f"the transistors' {name} is {transistors[name]}, not a time")
         error = abs(modelled[name] - transistors[name]) / transistors[name] * 100
