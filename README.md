@@ -86,7 +86,8 @@ on gmin stepping at some codes (see the design failures note).
 The isolation and output buffers have their own benches, `iso_block` and `obuf_block`. Their figures at the
 four corners are in `doc/block_runs.md` (`make blocks`, schematic). The benches at the crossings of the
 specification's ranges and at sf and fs are in `doc/crossings.md`. The zero-code spread over 30 samples is in
-`doc/zero_code_spread.md`.
+`doc/zero_code_spread.md`, and the spread of the speed-change excursion and the supply disturbance over 30
+samples in `doc/sample_spread.md`.
 
 ## Layout
 
@@ -131,7 +132,7 @@ with their figures and the attempts note that records what was tried.
 | `scripts/` | generators of the regular netlists and stimuli, the EXTBlock step, the kit-rule script and the layout picture |
 | `signoff/` | the sign-off configurations, the locked limits, the corners outside CI and the pending list |
 | `tests/` | unit tests of `measure/`, `model/` and the kit-rule script, their cases, and the planted fault patches |
-| `doc/` | datasheet, design review table, design failures, attempts, block runs, crossings, zero-code spread, sweep and yield |
+| `doc/` | datasheet, design review table, design failures, attempts, block runs, crossings, sample spreads, sweep and yield |
 
 The trees, the decoder, the function deck and the settle stimulus are written by scripts in `scripts/`, and each
 says so in its first lines. Every other netlist is written by hand.
