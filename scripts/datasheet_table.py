@@ -43,6 +43,7 @@ SINGLE = [
     ("peak excursion at a speed change", "speed_peak", "both"),
     ("model settling against the transistors'", "model_settle", "both"),
     ("model static output against the transistors'", "model_static", "both"),
+    ("INL of the fitted model, all 256 codes", "model_inl", "both"),
 ]
 
 

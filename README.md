@@ -33,9 +33,8 @@ IBIAS ─ [bias: one current per amplifier, x1 fast, x1/5 low-power, off with EN
 
 ## Results
 
-The figures below come from the sign-off run that CI makes, `signoff run signoff/blatap.toml` at commit 66f15fc
-(`bash .ci/run` on a clean clone), except the three model rows, which come from the model bench at the four
-corners at commit 5c7fa53 (`signoff sim signoff/blatap.toml model`). The datasheet (`doc/datasheet.md`) gives
+The figures below come from the sign-off run that CI makes, `signoff run signoff/blatap.toml` at commit ab5afcb
+(`bash .ci/run` on a clean clone with an empty HOME), which ended SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives
 every row's least, typical and greatest figure in both speeds, the model's parameters, the yield and the plots. Every bench simulates `blatap_core` from its extracted layout (capacitance
 only) and the other blocks from their schematics with estimated wire loads. Each figure is the worst over the four
 corners (tt; ss at 3.0 V and -40 C; ss at 3.0 V and 105 C; ff at 3.6 V and -40 C), over both speeds where the
@@ -61,27 +60,26 @@ row has them, and over eight fixed-seed mismatch samples for the static rows.
 | speed_to_fast | recovery after FAST rises, codes 0, 128, 255 (own row) | <= 2 us | 0.128 us | ff_cold | extracted core |
 | speed_to_lp | recovery after FAST falls, codes 0, 128, 255 (own row) | <= 20 us | 0.033 us | ff_cold | extracted core |
 | speed_peak | peak excursion at a speed change (own row) | <= 1 LSB | 0.573 LSB | ff_cold | extracted core |
-| model_settle | model settling against transistors | <= 15 % | 9.9 % | tt, fast fall | model against extracted core |
+| model_settle | model settling against transistors | <= 15 % | 9.85 % | tt, fast fall | model against extracted core |
 | model_static | model static output against transistors, 16 codes | <= 0.5 LSB | 0.011 LSB | ss_hot | model against extracted core |
 | model_inl | INL of the fitted model, 256 codes (own row) | <= 1 LSB | 0.005 LSB | ss_hot | model |
 
-In the same run both planted faults of that commit were caught. The decoder fault (`tests/faults/dec_xor_phase.patch`, the XOR
+In the same run all three planted faults were caught. The decoder fault (`tests/faults/dec_xor_phase.patch`, the XOR
 of fine bit 3 with k0 in the wrong phase) turned function_tt from met to missed, and the output buffer fault
 (`tests/faults/obuf_plate_on_out.patch`, both plates of the low-power capacitor at OUT in fast mode) turned
 speed_peak from met to missed. The fine-string fault (`tests/faults/fstring_length_typo.patch`, one unit typed
-ten times too long) is caught by the model's own INL row, model_inl: 3.19 LSB at tt in a scratch run on a patched
-copy.
+ten times too long) turned the model's own INL row, model_inl, from met to missed: 3.19 LSB at every corner.
 
 The drawn core signs off alone in `signoff run signoff/blatap_core.toml` at the same commit: SIGNOFF PASS, with
 DRC clean, LVS matched, and a worst tap INL (`core_taps`, limit 1 LSB) of 0.435 LSB at ss_hot, low-power,
 sample 5. Its planted layout fault (`tests/faults/core_swapped_inputs.patch`, the tree outputs routed to the
 wrong buffers) fails LVS.
 
-CI took 1787 s on 8 cores at commit a9b025e (`bash .ci/run` on a clean clone), with the two configurations run
-side by side: 1763 s for `signoff/blatap.toml` and 467 s for `signoff/blatap_core.toml` alongside it. That run
-gave the same figures as the table above. An earlier run at commit 66f15fc, one configuration after the other,
-took 1896 s (1661 s and 213 s). Most of the time goes to the 64 linearity runs, whose DC sweeps still fall back
-on gmin stepping at some codes (see the design failures note).
+CI took 1360 s on 8 cores at commit ab5afcb (`bash .ci/run` on a clean clone), with the two configurations run
+side by side: 1339 s for `signoff/blatap.toml` and 355 s for `signoff/blatap_core.toml` alongside it. The last
+run before the model bench, at 37a7965 without the sparse solver, took 1862 s for `signoff/blatap.toml`. Most of
+the time goes to the 64 linearity runs, whose DC sweeps still fall back on gmin stepping at some codes (see the
+design failures note), and the whole DAC is now solved with KLU, which took a fifth off those sweeps.
 
 The isolation and output buffers have their own benches, `iso_block` and `obuf_block`. Their figures at the
 four corners are in `doc/block_runs.md` (`make blocks`, schematic). The benches at the crossings of the
@@ -99,7 +97,7 @@ buffers (`layout/iso.tcl`) on the right, buffer E mirrored above buffer O. Each 
 placed symmetrically about the middle of the array, so a linear gradient changes every segment by the same
 amount, and the string lies between dummy units inside a VSS guard ring. `make layout` writes
 `build/layout/blatap_core.gds`, which is never committed. Its area is 22671 um2, as
-`signoff run signoff/blatap_core.toml` reported it at commits 66f15fc and a9b025e. Every bench of `signoff/blatap.toml`
+`signoff run signoff/blatap_core.toml` reported it at commits 66f15fc, a9b025e and ab5afcb. Every bench of `signoff/blatap.toml`
 simulates the core from its extraction (capacitance only), and `signoff/blatap_core.toml` signs the core off
 alone with DRC, LVS and the `core_taps` row. `scripts/kit_rules.py` measures the kit's latch-up tie distance
 (LU.b) and the space beside wide metal on the same GDS. The picture is made by `scripts/plot_layout.py`

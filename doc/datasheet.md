@@ -34,10 +34,12 @@ and MIM capacitors, and the range is -40 to 105 C.
 ## Performance in both speeds
 
 The figures in this section come from the sign-off run that CI makes, `bash .ci/run` on a clean clone at
-commit 37a7965, which runs `signoff run signoff/blatap.toml`. Every bench simulates the drawn core (the coarse
+commit ab5afcb, which runs `signoff run signoff/blatap.toml` and ended SIGNOFF PASS. Every bench simulates the drawn core (the coarse
 string, both coarse trees and both isolation buffers) from its extracted layout with capacitance only, and the
 fine string, fine tree, decoder, output buffer and bias block from their schematics with estimated wire loads.
-Every figure in the two tables below is therefore from the extracted core and schematic blocks. The run's
+Every transistor figure in the two tables below is therefore from the extracted core and schematic blocks.
+The three model rows compare the real-number model with those transistors (model_settle, model_static) or
+judge the model alone (model_inl). The run's
 values file labels every row "schematic", although the core in every bench is the extracted one.
 
 The run covers four corners. The static rows also take eight fixed-seed mismatch samples at each corner and
@@ -52,7 +54,7 @@ speed, and the other rows run without mismatch.
 
 Each row gives the least and greatest value over the corners and samples, and the mean at tt (over its eight
 samples where the row has them). The rows and limits are locked with the specification, except the three
-speed-change rows, which the project adds in its own configuration. `python3 scripts/datasheet_table.py
+speed-change rows and model_inl, which the project adds in its own configuration. `python3 scripts/datasheet_table.py
 build/signoff` generated both tables from that run.
 
 | figure | row | fast limit | fast min | fast tt | fast max | low-power limit | low-power min | low-power tt | low-power max |
@@ -76,29 +78,33 @@ build/signoff` generated both tables from that run.
 | whole-circuit error, tt row | `function_tt` | both | <= 20 mV | 0.456 | 0.456 | 0.456 |
 | whole-circuit error | `function` | both | <= 20 mV | 0.249 | 0.456 | 1.12 |
 | peak excursion at a speed change | `speed_peak` | both | <= 1 LSB | 0.423 | 0.465 | 0.573 |
-| model settling against the transistors' | `model_settle` | both | <= 15 % | not measured | not measured | not measured |
-| model static output against the transistors' | `model_static` | both | <= 0.5 LSB | not measured | not measured | not measured |
+| model settling against the transistors' | `model_settle` | both | <= 15 % | 2.85 | 9.85 | 9.85 |
+| model static output against the transistors' | `model_static` | both | <= 0.5 LSB | 0.00769 | 0.00898 | 0.0106 |
+| INL of the fitted model, all 256 codes | `model_inl` | both | <= 1 LSB | 0.00122 | 0.00222 | 0.00536 |
 
 Note the following about these rows:
 
 - The current rows are specified at tt only. They are read at code 255, where the load draws the most.
 - A recovery of 0 us means that VOUT never left the 0.5 LSB band of the held code.
 - Stretch rows are printed and gate nothing. Both are met.
-- The model rows are not measured because the real-number model is not built yet. The run therefore ends
-  SIGNOFF OPEN. Every other row is met.
+- Every row is met. The three planted faults were caught in the same run: the decoder fault by function_tt
+  (37.9 mV), the output buffer fault by speed_peak (17.4 to 27.8 LSB) and the fine-string fault by model_inl
+  (3.19 LSB at every corner).
 
 The benches at the crossings of the specification's ranges and at sf and fs are in the crossing runs note, and
 the code-0 output over 30 mismatch samples is in the zero-code spread note.
 
 The plots below are drawn by `scripts/plot_datasheet.py`, which takes the run folders and prints the run behind
-each plot. It needs matplotlib. We ran it on the CI run's `build/signoff/blatap` and on `build/h_sheet/run`.
+each plot. It needs matplotlib. The transfer, settling, supply-rejection and speed-step plots were drawn from the
+`build/signoff/blatap` folder of the CI run at commit ab5afcb (`python3 scripts/plot_datasheet.py
+build/signoff/blatap --plot transfer --plot settle --plot psrr --plot speed_step`).
 
 ### Static transfer
 
 ![Transfer curve, INL and DNL](img/datasheet_transfer.png)
 
 Transfer curve, INL after an endpoint fit and DNL at tt in fast mode, mismatch sample 1 (extracted core,
-schematic blocks). Data from `spec/linearity/tt_speed_1_sample_1` of the sign-off run at commit 37a7965.
+schematic blocks). Data from `spec/linearity/tt_speed_1_sample_1` of the sign-off run at commit ab5afcb.
 
 The INL rises and falls with a period of two segments (32 codes). This is the pattern that the offset difference
 of the two isolation buffers makes, on top of the coarse string's own mismatch, and an endpoint fit cannot remove
@@ -112,16 +118,14 @@ sees only a sixteenth of it.
 Full-scale steps from code 0 to 255 and back in both speeds at tt and ss_hot, zoomed to 3 LSB around the final
 value (extracted core, schematic blocks). The grey band is the 0.5 LSB settling band, and each legend gives the
 settling time that the project's measurement finds. Data from `spec/settle/tt` and `spec/settle/ss_hot` of the
-sign-off run at commit 37a7965.
+sign-off run at commit ab5afcb.
 
 ### Supply rejection
 
 ![Supply rejection against frequency](img/datasheet_psrr.png)
 
-Rejection from VDD to VOUT at code 128 in fast mode at tt (extracted core, schematic blocks). Data from
-`signoff sim signoff/blatap.toml psrr speed_step --corner tt --out build/h_sheet/run -j 2` on the circuits of
-commit 37a7965, with the psrr and speed_step decks writing their data files. Those lines change no printed
-figure, and both benches printed the sign-off run's tt figures exactly.
+Rejection from VDD to VOUT at code 128 in fast mode at tt (extracted core, schematic blocks). Data from `spec/psrr/tt` of the
+sign-off run at commit ab5afcb.
 
 ## Speed changes
 
@@ -137,7 +141,7 @@ VOUT less its value just before FAST falls, at codes 0, 128 and 255, while FAST 
 (extracted core, schematic blocks). The bump about 2.5 us after FAST falls coincides with the delayed switches
 of the output buffer's compensation (about 2 us) and of the bias reference (about 3 us), given in the design
 failures note. The slow movement follows the bias ramp. The `speed_peak` row takes each excursion from the
-value at the end of each hold instead. Data from the same `build/h_sheet/run` as the supply rejection plot.
+value at the end of each hold instead. Data from `spec/speed_step/tt` of the sign-off run at commit ab5afcb.
 
 ## Supply current
 
@@ -205,7 +209,8 @@ the slopes on the waveforms (3.1 against about 4.5 V/us for the output buffer's 
 quoted as the buffers' slew rates.
 
 The figures below are from `signoff sim signoff/blatap.toml model --corner tt,ss_hot` (run by `make sweep`) and
-the same command with `--corner ss_cold,ff_cold`, both at commit 5c7fa53. `make model_runs` now runs all four. The transistor side is the
+the same command with `--corner ss_cold,ff_cold`, both at commit 5c7fa53. The CI run at ab5afcb printed the
+same three row figures at every corner. The transistor side is the
 extracted core with schematic blocks, and the rest is model.
 
 | corner | settling, transistors (fast rise, fast fall, lp rise, lp fall), us | settling, model, us | worst settling difference (limit 15 %) | worst static difference at 16 codes (limit 0.5 LSB) | model INL (limit 1 LSB) |
@@ -224,9 +229,8 @@ extracted core with schematic blocks, and the rest is model.
 | output buffer, low-power | 0.48, 0.46, 0.60 | 0.42, 0.42, 0.58 | 0.42, 0.41, 0.42 | 0.55, 0.53, 0.88 |
 
 The model's INL is small because the fit has no mismatch. A slip in the fine string (one unit typed ten times too
-long, `tests/faults/fstring_length_typo.patch`) raised the model's INL at tt to 3.19 LSB in a scratch run on a
-patched copy (`signoff sim signoff/blatap.toml model --corner tt`), and CI plants it as the fault of the
-`model_inl` row.
+long, `tests/faults/fstring_length_typo.patch`) raises the model's INL to 3.19 LSB at every corner, so the
+`model_inl` row catches it in CI (run at ab5afcb).
 
 ### Training sweep
 
