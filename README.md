@@ -116,7 +116,9 @@ stretch row). Both are described in the datasheet.
 
 Two of the isolation buffer's own design shares are missed, its 80 dB gain share at one range crossing and its
 0.35 us settling share, while the rows that they serve are met. Both stand in `signoff/pending`, which CI prints,
-with their figures and the attempts note that records what was tried.
+with their figures and the attempts notes that record what was tried (`doc/attempts/iso_buffer.md` and
+`doc/attempts/iso_gain_crossing.md`). The list also holds a fault of the `iso_block` bench, whose ideal load
+resistor does not follow the resistor corner.
 
 ## Layout of the project
 
