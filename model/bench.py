@@ -10,7 +10,6 @@ from measure import LSB_V, MeasureError, linearity, settle
 from model import blocks, dac, icarus
 
 ROOT = Path(__file__).resolve().parent.parent
-SETTLE_STOP = 110e-6        # the settle bench's tran stop time
 SETTLE_FIGURES = ("fast_rise_us", "fast_fall_us", "lp_rise_us", "lp_fall_us")
 
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -85,7 +84,7 @@ def main():
 
     # MODEL IN ICARUS
     modelled_static = icarus.static(params, folder / "icarus")
-    result = icarus.transient(params, settle_schedule(), SETTLE_STOP, folder / "icarus")
+    result = icarus.transient(params, settle_schedule(), dac.SETTLE_STOP, folder / "icarus")
     icarus.settle_record(result, folder / "model_settle.txt", vdd)
     modelled_settle = settle.measure(folder / "model_settle.txt")
 

@@ -6,7 +6,8 @@ from model import SPEEDS, ModelError, spice
 CODES = (0, 15, 16, 31, 37, 58, 72, 89, 99, 127, 128, 170, 185, 219, 240, 255)
 
 # The settle bench's own analysis, over the schedule of its stimulus
-SETTLE_TRAN = "tran 5n 110u 0 20n"
+SETTLE_STOP = 110e-6
+SETTLE_TRAN = f"tran 5n {SETTLE_STOP:g} 0 20n"
 SETTLE_COLUMNS = ["time", "v(d7)", "v(fast)", "v(vout)", "ve", "vo"]
 
 

@@ -2,10 +2,10 @@ import math
 
 import numpy as np
 
+from measure import LSB_V
+from measure.settle import TOLERANCE_V
 from model import SEGMENTS, TAPS, ModelError
 
-LSB_V = 4.6875e-3
-TOLERANCE_V = LSB_V / 2
 BAND_LSB = (8.0, 0.5)       # error levels that bound the small-signal tail
 TAIL = 0.05                 # share of a window that gives its final value
 TAIL_SAMPLES = 3

@@ -4,7 +4,6 @@
 import argparse
 import csv
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -16,8 +15,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import LSB_V, MeasureError, linearity, number, read_lines, settle  # noqa: E402
-
-CONFIGURATION = ROOT / "signoff" / "blatap.toml"
+from datasheet_table import limits  # noqa: E402
 PLOTS = ("transfer", "settle", "psrr", "speed_step", "yield")
 SIZE_IN = (8, 5)
 DPI = 100                   # 800 x 500 pixels
@@ -36,15 +34,6 @@ class PlotError(Exception):
 
 
 # LIMITS
-def limits():
-    configuration = tomllib.loads(CONFIGURATION.read_text())
-    rows = list(configuration.get("spec", []))
-    included = configuration.get("include")
-    if included:
-        rows += tomllib.loads((ROOT / included).read_text()).get("spec", [])
-    return {row["name"]: row for row in rows}
-
-
 def bound(row):
     return row["max"] if "max" in row else row["min"]
 
