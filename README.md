@@ -170,4 +170,5 @@ CI runs `.ci/run`, which installs what is missing, calls `make test` and prints 
 
 A training sweep should start at least 45 us after FAST rises. The bias currents ramp through a filter after
 every speed change (99 % within 26 to 43 us, from a scratch bench on the schematic of the bias block
-that commit 08e8193 holds, given in the output buffer speed-change attempts note), so that the held output stays within 1 LSB.
+that commit 08e8193 holds, given in the output buffer speed-change attempts note; that deck was not kept, so its
+command cannot be named), so that the held output stays within 1 LSB.

@@ -132,7 +132,7 @@ sign-off run at commit ab5afcb.
 FAST may change while a code is held, as it does at the end of every training sweep. After each change the bias
 currents ramp through a two-section filter, reaching 99 % of their new values within 26 to 43 us over the four
 corners (schematic bias block with the extracted core, a scratch bench at commit 08e8193, given in the output
-buffer speed-change attempts note). A training sweep should therefore start at least 45 us after FAST rises.
+buffer speed-change attempts note, whose deck was not kept, so its command cannot be named). A training sweep should therefore start at least 45 us after FAST rises.
 Earlier steps run on part of the fast bias and settle more slowly than the settling row states.
 
 ![Output while FAST changes with a code held](img/datasheet_speed_step.png)

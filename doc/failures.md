@@ -179,3 +179,17 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
 - Status: the same deck, now the `disabled` bench, runs through at the four corners and at sf, fs, ff_hot_low and
   ss_cold_high on the repaired circuits (commit ff944b1, with the bench as it landed at 575bcdf). Because the cause was not found, the bench stays in
   `make` at tt so that a return is seen.
+
+## Model: slew rate read as a slope settled a third late
+- Seen in the first fit of the model bench at tt: with each buffer's slew rate read as the slope of its
+  full-scale step, the model's fast falling step settled 34 to 40 % later than the whole DAC's, against the
+  15 % of the model_settle row.
+- Cause: the buffers jump about 0.2 V within the first 20 ns of a step before they slew, which a slope leaves out.
+  For the output buffer, which in fast mode tracks the isolation buffer instead of slewing, the tail of the
+  full-scale step also gave too low a bandwidth (2.6 against 3.2 MHz at tt), and the model then settled about
+  16 % late.
+- Fix: each slew rate is now the effective one with which the model's step settles to 0.5 LSB when the block's
+  own step does, and the output buffer's bandwidth comes from an added 16 LSB step (`model/fit.py`). The worst
+  difference is 9.85 % (tt, fast fall) in CI at ab5afcb. The datasheet says that these slew rates are effective
+  values, not the buffers' slopes. The figures before the fix come from scratch runs of the bench's transistor
+  side that were not kept.

@@ -79,7 +79,8 @@ FAST falling) and to_lp_us of 2.79.
 ## Cost: a slow bias transition
 
 The bias currents now take a while to reach their new values. A scratch bench held code 128, switched FAST and
-followed the filtered gate line (the iteration-6 circuit, whose bias block is the final one).
+followed the filtered gate line (the iteration-6 circuit, whose bias block is the final one). The deck was not
+kept, so its command is not recorded.
 
 | corner | rise, 50 / 90 / 99 % | fall, 50 / 90 / 99 % |
 |---|---|---|
