@@ -76,8 +76,9 @@ sample 5. Its planted layout fault (`tests/faults/core_swapped_inputs.patch`, th
 wrong buffers) fails LVS.
 
 CI took 1360 s on 8 cores at commit ab5afcb (`bash .ci/run` on a clean clone), with the two configurations run
-side by side: 1339 s for `signoff/blatap.toml` and 355 s for `signoff/blatap_core.toml` alongside it. The last
-run before the model bench, at 37a7965 without the sparse solver, took 1862 s for `signoff/blatap.toml`. Most of
+side by side: 1339 s for `signoff/blatap.toml` and 355 s for `signoff/blatap_core.toml` alongside it. A second run at
+commit 1f1c3f7 gave the same figures and took 1783 s (1760 s and 448 s), so the time varies by about a quarter
+between runs on this machine. The last run before the model bench, at 37a7965 without the sparse solver, took 1862 s for `signoff/blatap.toml`. Most of
 the time goes to the 64 linearity runs, whose DC sweeps still fall back on gmin stepping at some codes (see the
 design failures note), and the whole DAC is now solved with KLU, which took a fifth off those sweeps.
 
