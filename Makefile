@@ -16,10 +16,13 @@ CORE_GDS := build/layout/blatap_core.gds
 all: tt
 
 # WHOLE DAC AT TT
-# linearity runs only with mismatch, so it takes two samples here
-tt:
-	signoff sim signoff/blatap.toml $(TT_BENCHES) --corner tt --samples 0 --out build/tt -j $(JOBS)
+# The benches simulate the drawn core, so the layout comes first. linearity runs only with mismatch, so it takes
+# two samples here. Each run leaves its rows in spec/table.md.
+tt: layout
+	signoff sim signoff/blatap.toml $(TT_BENCHES) model --corner tt --samples 0 --out build/tt -j $(JOBS)
 	signoff sim signoff/blatap.toml linearity --corner tt --samples 2 --out build/tt_linearity -j $(JOBS)
+	@echo "== rows at tt, whole DAC"
+	@cat build/tt/spec/table.md build/tt_linearity/spec/table.md
 
 # GENERATED NETLISTS AND STIMULI
 generated:
