@@ -193,3 +193,10 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   difference is 9.85 % (tt, fast fall) in CI at ab5afcb. The datasheet says that these slew rates are effective
   values, not the buffers' slopes. The figures before the fix come from scratch runs of the bench's transistor
   side that were not kept.
+
+## Makefile: `make` failed on a fresh clone
+- Seen by the fourth design review at commit 5f4679c: `make`, the README's main command, stopped at the first bench
+  on a fresh clone, because every bench reads the drawn core's GDS and nothing had built it.
+- Cause: `tt` did not depend on `layout`, and CI runs `make test`, never `make`, so the miss was not seen.
+- Fix: `tt` builds the layout first, runs the model bench with the others and prints every row. On a fresh clone
+  of commit 02224bb with an empty HOME, `make JOBS=2` ran through in 10 min 16 s on a loaded machine.
