@@ -40,7 +40,7 @@ let stop = 60u
 foreach level 1 0
   alterparam fast_level = $level
   reset
-  save v(vout)
+  save v(vout) v(xdut.ve)
   tran 5n 60u 0 10n
   if $level = 1
     set suffix = ""
@@ -55,6 +55,8 @@ foreach level 1 0
   let carry_fall_lsb = 1000
   let carry_rise_glitch_lsb = 1000
   let carry_fall_glitch_lsb = 1000
+  let carry_rise_ve_lsb = 1000
+  let carry_fall_ve_lsb = 1000
   let enable_off_us = 1000
   let enable_peak_v = 1000
   let enable_over_mv = 1000
@@ -96,6 +98,36 @@ foreach level 1 0
   let carry_fall_lsb = (final - dip)/lsb
   let carry_fall_glitch_lsb = (peak - held)/lsb
 
+  * VE AT THE CARRY
+  * Both codes read T8 through buffer E, so any move of VE is a glitch. The figure is its largest move
+  * either way from the value held before the step.
+  let edges = vector(2)
+  let edges[0] = rise_at
+  let edges[1] = fall_at
+  let moves = vector(2)
+  let moves[0] = 1000
+  let moves[1] = 1000
+  let i = 0
+  while i < 2
+    let start = edges[i]
+    let last = start - 10n
+    let ve_held = 1000
+    let ve_low = -1000
+    let ve_high = 1000
+    meas tran ve_held find v(xdut.ve) at=$&last
+    let last = start + 5u - 10n
+    meas tran ve_low min v(xdut.ve) from=$&start to=$&last
+    meas tran ve_high max v(xdut.ve) from=$&start to=$&last
+    let move = ve_held - ve_low
+    if ve_high - ve_held > move
+      let move = ve_high - ve_held
+    end
+    let moves[i] = move/lsb
+    let i = i + 1
+  end
+  let carry_rise_ve_lsb = moves[0]
+  let carry_fall_ve_lsb = moves[1]
+
   * ENABLE FALLING
   let last = on_at - 10n
   let off_back = 1000
@@ -119,6 +151,8 @@ foreach level 1 0
   echo "carry_fall_lsb$suffix = $&carry_fall_lsb"
   echo "carry_rise_glitch_lsb$suffix = $&carry_rise_glitch_lsb"
   echo "carry_fall_glitch_lsb$suffix = $&carry_fall_glitch_lsb"
+  echo "carry_rise_ve_lsb$suffix = $&carry_rise_ve_lsb"
+  echo "carry_fall_ve_lsb$suffix = $&carry_fall_ve_lsb"
   echo "enable_off_us$suffix = $&enable_off_us"
   echo "enable_peak_v$suffix = $&enable_peak_v"
   echo "enable_over_mv$suffix = $&enable_over_mv"
