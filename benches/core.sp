@@ -7,7 +7,7 @@ blatap_core tap voltages through both isolation buffers, segment codes 0 to 15
 * Each segment code is held for HOLD, long enough for a two-segment step in either speed.
 .param hold = {4u + (1 - speed)*16u}
 
-XCORE vrefl vrefh k0 k0b k1 k1b k2 k2b k3 k3b ibe ibo ve vo ve vo vdd 0 blatap_core
+XCORE vrefl vrefh k1 k1b k2 k2b k3 k3b e0 e0b e1 e1b e2 e2b e3 e3b ibe ibo ve vo ve vo vdd 0 blatap_core
 XBIAS ibias fs fsb on onb ibe ibo ibout vdd 0 blatap_bias
 
 * LOADS: FINE STRING, FINE TREE AT FINE CODE 8, OUTPUT BUFFER
@@ -47,6 +47,25 @@ RK2 sk2 k2 500
 RK2B sk2b k2b 500
 RK3 sk3 k3 500
 RK3B sk3b k3b 500
+
+* EVEN-TAP INDEX
+* e = floor(k/2) + k0, with E2..E0 = min(e, 7) and E3 high at e = 8, as the decoder makes them.
+VE0 se0 0 pwl(0 0 {1*hold} 0 {1*hold + 1n} {vdd} {3*hold} {vdd} {3*hold + 1n} 0 {5*hold} 0 {5*hold + 1n} {vdd} {7*hold} {vdd} {7*hold + 1n} 0 {9*hold} 0 {9*hold + 1n} {vdd} {11*hold} {vdd} {11*hold + 1n} 0 {13*hold} 0 {13*hold + 1n} {vdd})
+VE0B se0b 0 pwl(0 {vdd} {1*hold} {vdd} {1*hold + 1n} 0 {3*hold} 0 {3*hold + 1n} {vdd} {5*hold} {vdd} {5*hold + 1n} 0 {7*hold} 0 {7*hold + 1n} {vdd} {9*hold} {vdd} {9*hold + 1n} 0 {11*hold} 0 {11*hold + 1n} {vdd} {13*hold} {vdd} {13*hold + 1n} 0)
+VE1 se1 0 pwl(0 0 {3*hold} 0 {3*hold + 1n} {vdd} {7*hold} {vdd} {7*hold + 1n} 0 {11*hold} 0 {11*hold + 1n} {vdd})
+VE1B se1b 0 pwl(0 {vdd} {3*hold} {vdd} {3*hold + 1n} 0 {7*hold} 0 {7*hold + 1n} {vdd} {11*hold} {vdd} {11*hold + 1n} 0)
+VE2 se2 0 pwl(0 0 {7*hold} 0 {7*hold + 1n} {vdd})
+VE2B se2b 0 pwl(0 {vdd} {7*hold} {vdd} {7*hold + 1n} 0)
+VE3 se3 0 pwl(0 0 {15*hold} 0 {15*hold + 1n} {vdd})
+VE3B se3b 0 pwl(0 {vdd} {15*hold} {vdd} {15*hold + 1n} 0)
+RE0 se0 e0 500
+RE0B se0b e0b 500
+RE1 se1 e1 500
+RE1B se1b e1b 500
+RE2 se2 e2 500
+RE2B se2b e2b 500
+RE3 se3 e3 500
+RE3B se3b e3b 500
 
 * FINE CODE 8, SPEED, ENABLE
 VG3 g3 0 {vdd}
