@@ -19,16 +19,11 @@ source layout/iso.tcl
 
 # ROUTING HELPERS
 # Wires between the cells run on Metal4 (signals, VDD) and Metal5 (VSS), which the cells leave free in the
-# channel between them. One cut per via: the currents are a few tens of uA.
+# channel between them. Signals take one cut; supplies take a 2 x 2 array (coarse::via_array).
 proc via3 {x y} {
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-proc via4 {x y} {
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect m5 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 proc hwire {layer x1 x2 y width} {
     set h [expr {$width / 2.0}]
@@ -40,7 +35,15 @@ proc vwire {layer x y1 y2 width} {
 }
 
 # CELLS
+# The coarse cell's pads are read from its labels before the buffer is drawn.
+set coarse_ports {VREFL VREFH K1 K1B K2 K2B K3 K3B E0 E0B E1 E1B E2 E2B E3 E3B}
 set coarse_box [coarse_draw]
+set coarse_pads {}
+foreach name [concat $coarse_ports VDD VSS AE AO] {
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    lappend coarse_pads $name [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
 blatap_iso_draw
 
 # FLOORPLAN
@@ -49,19 +52,12 @@ blatap_iso_draw
 # the middle and each buffer input faces its tree output. The channel between the columns carries the supplies.
 set iso_w 107.1
 set iso_h 64.0
-set coarse_w 45.0
-set coarse_h 92.63
 set coarse_y 22.7
-set iso_x 56.0
+set vdd_x [expr {ceil(2 * ([lindex $coarse_box 2] + 3.5)) / 2.0}]
+set vss_x [expr {$vdd_x + 3.5}]
+set iso_x [expr {$vss_x + 4.0}]
 set isoe_y 74.0
 set top [expr {$isoe_y + $iso_h}]
-
-# pads of the coarse cell (its own coordinates)
-set coarse_pads {VREFL {0.50 66.11} VREFH {44.48 66.11} VDD {44.48 24.02} VSS {44.48 26.02}
-                 AE {24.00 92.13} AO {24.00 0.50}}
-foreach {name index} {K0 0 K0B 1 K1 2 K1B 3 K2 4 K2B 5 K3 6 K3B 7} {
-    lappend coarse_pads $name [list 0.50 [expr {22.02 + 1.6 * $index}]]
-}
 # pads of the buffer (its own coordinates)
 set iso_pads {IN {0.6 13.93} FB {0.6 26.87} IB {0.6 34.29} VDD {0.6 63.5} VSS {0.6 0.5} OUT {106.5 40.0}}
 
@@ -106,31 +102,29 @@ hwire m4 $ax $bx $by 0.5
 via3 $bx $by
 
 # VDD ON METAL4
-set vdd_x 48.5
 lassign [at_coarse VDD] cx cy
 lassign [at_isoo VDD] ox oy
 lassign [at_isoe VDD] ex ey
 vwire m4 $vdd_x $cy $ey 2.0
 foreach {x y} [list $cx $cy $ox $oy $ex $ey] {
-    hwire m4 $x $vdd_x $y 0.5
-    via3 $x $y
+    hwire m4 $x $vdd_x $y 0.8
+    coarse::via_array via3 m3 m4 $x $y 2 2
 }
 
 # VSS ON METAL5
-set vss_x 52.0
 lassign [at_coarse VSS] cx cy
 lassign [at_isoo VSS] ox oy
 lassign [at_isoe VSS] ex ey
 vwire m5 $vss_x $oy $ey 2.0
 foreach {x y} [list $cx $cy $ox $oy $ex $ey] {
-    hwire m5 $x $vss_x $y 0.5
-    via3 $x $y
-    via4 $x $y
+    hwire m5 $x $vss_x $y 0.8
+    coarse::via_array via3 m3 m4 $x $y 2 2
+    coarse::via_array via4 m4 m5 $x $y 2 2
 }
 
 # PORTS
 # Ports without a via under them are labelled on the cells' own pads; the supplies on their trunks.
-foreach name {VREFL VREFH K0 K0B K1 K1B K2 K2B K3 K3B} {
+foreach name $coarse_ports {
     lassign [at_coarse $name] x y
     rect m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
     pin $name m3 $x $y

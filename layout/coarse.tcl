@@ -36,13 +36,28 @@
 # not used.
 
 namespace eval coarse {
+    variable unit_l 17.5        ;# rppd body of one unit
+    variable unit_w 1.2
     variable pitch 2.0
-    variable unit_x 7.0         ;# x of the dummy A(0)
-    variable head 9.18          ;# half length of a unit with its heads
     variable track_pitch 0.65
     variable row_gap 2.95       ;# NMOS to PMOS centre in one gate column
-    variable bus_x {1.4 1.95 2.5 3.05 3.6 4.15 4.7 5.25}
-    variable bus_names {K0 K0B K1 K1B K2 K2B K3 K3B}
+    variable bus_names {K1 K1B K2 K2B K3 K3B E0 E0B E1 E1B E2 E2B E3 E3B}
+    variable bus_pitch 0.55
+
+    # Offsets along a unit are measured from the end of its body (l/2 from the centre), across it from its
+    # edge (w/2). The head's contact row lies 0.29 um past the body and its outer edge 0.43 um past it.
+    variable half [expr {$unit_l / 2.0}]
+    variable head [expr {$half + 0.43}]             ;# half length of a unit with its heads
+    variable contact [expr {$half + 0.29}]          ;# centre of a head's contact row
+    variable side [expr {$unit_w / 2.0}]
+    variable ring_gap [expr {$side + 0.78}]         ;# unit centre to the guard ring's centre line
+    variable channel [expr {16 * $track_pitch + 0.34}]   ;# links between rows A and B, one track a segment
+
+    variable bus_x {}
+    for {set i 0} {$i < [llength $bus_names]} {incr i} {
+        lappend bus_x [expr {1.4 + $i * $bus_pitch}]
+    }
+    variable unit_x [expr {[lindex $bus_x end] + 1.75}]   ;# x of the dummy A(0)
 }
 
 # PRIMITIVES
@@ -56,6 +71,17 @@ proc coarse::via2 {x y} {
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Via array of nx by ny cuts. Magic cuts a contact area into 0.19 um squares at a 0.41 um pitch, so the area
+# is 0.41 n - 0.21 um wide for n cuts; the metal on both sides encloses it by 0.05 um.
+proc coarse::via_array {cut lower upper x y nx ny} {
+    set hx [expr {(0.41 * $nx - 0.21) / 2.0}]
+    set hy [expr {(0.41 * $ny - 0.21) / 2.0}]
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x - $hx - 0.05}] [expr {$y - $hy - 0.05}] [expr {$x + $hx + 0.05}] [expr {$y + $hy + 0.05}]
+    }
+    rect $cut [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
 }
 
 # vertical Metal2
@@ -161,7 +187,13 @@ proc coarse::bar_y {yn yp kind} {
 # yb - 9.04 (odd).
 proc coarse::resistors {yb ya} {
     variable head
+    variable half
+    variable contact
+    variable side
+    variable ring_gap
     variable track_pitch
+    variable unit_l
+    variable unit_w
 
     # units
     for {set k 0} {$k <= 17} {incr k} {
@@ -173,18 +205,18 @@ proc coarse::resistors {yb ya} {
             set a XR${k}A
             set b XR[expr {17 - $k}]B
         }
-        place rppd $a $x $ya w 1.2 l 17.5 bar 0 guard 0
-        place rppd $b $x $yb w 1.2 l 17.5 bar 0 guard 0
+        place rppd $a $x $ya w $unit_w l $unit_l bar 0 guard 0
+        place rppd $b $x $yb w $unit_w l $unit_l bar 0 guard 0
     }
 
     # links, segment k on track k - 1 of the channel
-    set first [expr {$yb + 9.675}]
+    set first [expr {$yb + $head + 0.495}]
     for {set k 1} {$k <= 16} {incr k} {
         set y [expr {$first + ($k - 1) * $track_pitch}]
-        set xa [expr {[unit_xpos $k] - 0.38}]
-        set xb [expr {[unit_xpos [expr {17 - $k}]] + 0.38}]
-        rect m1 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$xa + 0.2}] [expr {$ya - 8.9}]
-        rect m1 [expr {$xb - 0.2}] [expr {$yb + 8.9}] [expr {$xb + 0.2}] [expr {$y + 0.2}]
+        set xa [expr {[unit_xpos $k] - ($side - 0.22)}]
+        set xb [expr {[unit_xpos [expr {17 - $k}]] + ($side - 0.22)}]
+        rect m1 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$xa + 0.2}] [expr {$ya - ($half + 0.15)}]
+        rect m1 [expr {$xb - 0.2}] [expr {$yb + $half + 0.15}] [expr {$xb + 0.2}] [expr {$y + 0.2}]
         rect m2 [expr {min($xa, $xb) - 0.2}] [expr {$y - 0.2}] [expr {max($xa, $xb) + 0.2}] [expr {$y + 0.2}]
         rect via1 [expr {$xa - 0.1}] [expr {$y - 0.1}] [expr {$xa + 0.1}] [expr {$y + 0.1}]
         rect via1 [expr {$xb - 0.1}] [expr {$y - 0.1}] [expr {$xb + 0.1}] [expr {$y + 0.1}]
@@ -193,22 +225,24 @@ proc coarse::resistors {yb ya} {
     # tap jumpers
     for {set i 1} {$i <= 7} {incr i} {
         set x1 [unit_xpos [expr {2 * $i}]]
-        rect m1 $x1 [expr {$ya + 8.845}] [expr {$x1 + 2.0}] [expr {$ya + 9.235}]
-        via1 [node_x [expr {2 * $i}]] [expr {$ya + 9.04}]
+        rect m1 $x1 [expr {$ya + $contact - 0.195}] [expr {$x1 + 2.0}] [expr {$ya + $contact + 0.195}]
+        via1 [node_x [expr {2 * $i}]] [expr {$ya + $contact}]
     }
     for {set i 0} {$i <= 7} {incr i} {
         set x1 [unit_xpos [expr {15 - 2 * $i}]]
-        rect m1 $x1 [expr {$yb - 9.235}] [expr {$x1 + 2.0}] [expr {$yb - 8.845}]
-        via1 [node_x [expr {15 - 2 * $i}]] [expr {$yb - 9.04}]
+        rect m1 $x1 [expr {$yb - $contact - 0.195}] [expr {$x1 + 2.0}] [expr {$yb - $contact + 0.195}]
+        via1 [node_x [expr {15 - 2 * $i}]] [expr {$yb - $contact}]
     }
 
     # T0 and T16 step half a pitch out to the node grid
-    rect m2 [expr {[node_x 0] - 0.15}] [expr {$ya + 8.84}] [expr {[unit_xpos 1]}] [expr {$ya + 9.14}]
-    rect m2 [expr {[unit_xpos 16]}] [expr {$ya + 8.84}] [expr {[node_x 16] + 0.15}] [expr {$ya + 9.14}]
+    set low [expr {$ya + $contact - 0.2}]
+    set high [expr {$ya + $contact + 0.1}]
+    rect m2 [expr {[node_x 0] - 0.15}] $low [expr {[unit_xpos 1]}] $high
+    rect m2 [expr {[unit_xpos 16]}] $low [expr {[node_x 16] + 0.15}] $high
 
     # guard ring
-    set left [expr {[unit_xpos 0] - 1.38}]
-    set right [expr {[unit_xpos 17] + 1.38}]
+    set left [expr {[unit_xpos 0] - $ring_gap}]
+    set right [expr {[unit_xpos 17] + $ring_gap}]
     set bottom [expr {$yb - $head - 0.78}]
     set top [expr {$ya + $head + 0.78}]
     tie p [expr {$left - 0.18}] [expr {$right + 0.18}] $bottom
@@ -223,8 +257,8 @@ proc coarse::resistors {yb ya} {
     # dummies to the ring
     foreach y [list $ya $yb] {
         foreach s {1 -1} {
-            set y1 [expr {$y + $s * 8.845}]
-            set y2 [expr {$y + $s * 9.135}]
+            set y1 [expr {$y + $s * ($contact - 0.195)}]
+            set y2 [expr {$y + $s * ($contact + 0.095)}]
             rect m1 [expr {$left - 0.15}] [expr {min($y1, $y2)}] [unit_xpos 0] [expr {max($y1, $y2)}]
             rect m1 [unit_xpos 17] [expr {min($y1, $y2)}] [expr {$right + 0.15}] [expr {max($y1, $y2)}]
         }
@@ -259,18 +293,19 @@ proc coarse_draw {} {
     set f1 [expr {$yp2o + 1.27 + 3.7}]
     set yp1o [expr {$f1 + 1.27}]
     set yn1o [expr {$yp1o + $gap}]
-    set yb [expr {$yn1o + 1.6 + 9.96}]
-    set ya [expr {$yb + 29.1}]
-    set yn0 [expr {$ya + 9.96 + 1.6}]
+    set ring [expr {$coarse::head + 0.78}]
+    set yb [expr {$yn1o + 1.6 + $ring}]
+    set ya [expr {$yb + 2 * $coarse::head + $coarse::channel}]
+    set yn0 [expr {$ya + $ring + 1.6}]
     set yp0 [expr {$yn0 + $gap}]
     set e1 [expr {$yp0 + 1.27}]
-    set yp1 [expr {$e1 + 2.5 + 1.27}]
+    set yp1 [expr {$e1 + 3.7 + 1.27}]
     set yn1 [expr {$yp1 + $gap}]
     set e2 [expr {$yn1 + 0.77}]
     set yn2 [expr {$e2 + 3.7 + 0.77}]
     set yp2 [expr {$yn2 + $gap}]
     set e3 [expr {$yp2 + 1.27}]
-    set top [expr {$e3 + 3.55}]
+    set top [expr {$e3 + 2.35}]
 
     coarse::resistors $yb $ya
 
@@ -278,14 +313,14 @@ proc coarse_draw {} {
     # the lines nearest a row serve it
     set xend [expr {[coarse::node_x 16] + 0.5}]
     foreach {row kind signal y} [list \
-        e0 n K0B [expr {$yn0 - 1.12}] e0 n K0 [expr {$yn0 - 1.72}] \
-        e0 p K0 [expr {$e1 + 0.35}] e0 p K0B [expr {$e1 + 0.95}] \
-        e1 p K1B [expr {$e1 + 2.15}] e1 p K1 [expr {$e1 + 1.55}] \
-        e1 n K1 [expr {$e2 + 0.35}] e1 n K1B [expr {$e2 + 0.95}] \
-        e2 n K2B [expr {$e2 + 3.35}] e2 n K2 [expr {$e2 + 2.75}] \
-        e2 n K3B [expr {$e2 + 2.15}] e2 n K3 [expr {$e2 + 1.55}] \
-        e2 p K2 [expr {$e3 + 0.35}] e2 p K2B [expr {$e3 + 0.95}] \
-        e2 p K3 [expr {$e3 + 1.55}] e2 p K3B [expr {$e3 + 2.15}] \
+        e0 n E0B [expr {$yn0 - 1.12}] e0 n E0 [expr {$yn0 - 1.72}] \
+        e0 p E0 [expr {$e1 + 0.35}] e0 p E0B [expr {$e1 + 0.95}] \
+        e1 p E1B [expr {$e1 + 3.35}] e1 p E1 [expr {$e1 + 2.75}] \
+        e1 p E2B [expr {$e1 + 2.15}] e1 p E2 [expr {$e1 + 1.55}] \
+        e1 n E1 [expr {$e2 + 0.35}] e1 n E1B [expr {$e2 + 0.95}] \
+        e1 n E2 [expr {$e2 + 1.55}] e1 n E2B [expr {$e2 + 2.15}] \
+        e2 n E3B [expr {$e2 + 3.35}] e2 n E3 [expr {$e2 + 2.75}] \
+        e2 p E3 [expr {$e3 + 0.35}] e2 p E3B [expr {$e3 + 0.95}] \
         o1 n K1B [expr {$yn1o + 1.12}] o1 n K1 [expr {$yn1o + 1.72}] \
         o1 p K1 [expr {$f1 - 0.35}] o1 p K1B [expr {$f1 - 0.95}] \
         o2 p K2B [expr {$f1 - 3.35}] o2 p K2 [expr {$f1 - 2.75}] \
@@ -296,48 +331,57 @@ proc coarse_draw {} {
     }
 
     # EVEN TREE
-    # R0: T(c) or T(c + 2) to L(c / 2) by k0, nodes T0 L0 T2 L1 .. L7 T16
-    for {set c 0} {$c < 16} {incr c} {
-        set on [expr {$c % 2 ? "K0" : "K0B"}]
-        set off [expr {$c % 2 ? "K0B" : "K0"}]
+    # R0: T(4j) at node 4j and T(4j + 2) at 4j + 2 to N0_j at 4j + 1 by e0
+    foreach c {0 1 4 5 8 9 12 13} {
+        set on [expr {$c % 2 ? "E0" : "E0B"}]
+        set off [expr {$c % 2 ? "E0B" : "E0"}]
         coarse::gate E0_$c [coarse::unit_xpos [expr {$c + 1}]] $yn0 $yp0 \
             [coarse::node_x $c] [coarse::node_x [expr {$c + 1}]] $lines(e0,n,$on) $lines(e0,p,$off)
     }
-    # R1: L(2j), L(2j + 1) to N0_j at node 4j + 2
-    foreach c {1 2 5 6 9 10 13 14} {
-        set on [expr {$c % 4 == 1 ? "K1B" : "K1"}]
-        set off [expr {$c % 4 == 1 ? "K1" : "K1B"}]
-        coarse::gate E1_$c [coarse::unit_xpos [expr {$c + 1}]] $yn1 $yp1 \
+    # R1: N0 at nodes 1, 5, 9, 13 to N1_0 at 3 and N1_1 at 11 by e1, then N1_0 at 6 and N1_1 at 8 to N2_0 at 7
+    # by e2
+    foreach {n on off} {2 E1B E1 4 E1 E1B 10 E1B E1 12 E1 E1B} {
+        coarse::gate E1_$n [coarse::node_x $n] $yn1 $yp1 \
+            [coarse::node_x [expr {$n - 1}]] [coarse::node_x [expr {$n + 1}]] $lines(e1,n,$on) $lines(e1,p,$off)
+    }
+    foreach {c on off} {6 E2B E2 7 E2 E2B} {
+        coarse::gate E2_$c [coarse::unit_xpos [expr {$c + 1}]] $yn1 $yp1 \
             [coarse::node_x $c] [coarse::node_x [expr {$c + 1}]] $lines(e1,n,$on) $lines(e1,p,$off)
     }
-    # R2: N0 at nodes 2, 6, 10, 14 to N1_0 at 4 and N1_1 at 12, then N1_0 at 7 and N1_1 at 9 to AE at 8
-    foreach {n on off} {3 K2B K2 5 K2 K2B 11 K2B K2 13 K2 K2B} {
-        coarse::gate E2_$n [coarse::node_x $n] $yn2 $yp2 \
-            [coarse::node_x [expr {$n - 1}]] [coarse::node_x [expr {$n + 1}]] $lines(e2,n,$on) $lines(e2,p,$off)
-    }
-    foreach {c on off} {7 K3B K3 8 K3 K3B} {
+    set middle [expr {([coarse::bar_y $yn1 $yp1 n] + [coarse::bar_y $yn1 $yp1 p]) / 2.0}]
+    coarse::jumper [coarse::node_x 3] [coarse::node_x 6] $middle
+    coarse::jumper [coarse::node_x 8] [coarse::node_x 11] $middle
+
+    # R2: T16 at node 4 and N2_0 at node 6 to AE at 5 by e3. The gates stand left of R1's e2 pair, so that the
+    # two rows' gate stubs in the channel between them never share a column. N2_0 comes up at node 7 and T16
+    # at node 16, which a Metal3 jumper brings to node 4.
+    foreach {c on off} {4 E3 E3B 5 E3B E3} {
         coarse::gate E3_$c [coarse::unit_xpos [expr {$c + 1}]] $yn2 $yp2 \
             [coarse::node_x $c] [coarse::node_x [expr {$c + 1}]] $lines(e2,n,$on) $lines(e2,p,$off)
     }
+    set bar [coarse::bar_y $yn2 $yp2 n]
+    rect m1 [coarse::node_x 6] [expr {$bar - 0.2}] [expr {[coarse::node_x 7] + 0.2}] [expr {$bar + 0.2}]
     set middle [expr {([coarse::bar_y $yn2 $yp2 n] + [coarse::bar_y $yn2 $yp2 p]) / 2.0}]
-    coarse::jumper [coarse::node_x 4] [coarse::node_x 7] $middle
-    coarse::jumper [coarse::node_x 9] [coarse::node_x 12] $middle
+    set x [coarse::node_x 4]
+    coarse::via1 $x $middle
+    coarse::via2 $x $middle
+    rect m2 [expr {$x - 0.15}] [expr {$middle - 0.26}] [expr {$x + 0.15}] [expr {$middle + 0.26}]
+    rect m3 [expr {[coarse::node_x 4] - 0.15}] [expr {$middle - 0.15}] [expr {[coarse::node_x 16] + 0.15}] \
+        [expr {$middle + 0.15}]
+    coarse::via2 [coarse::node_x 16] $middle
 
     # taps up to R0, and risers between rows
-    set tap_even [expr {$ya + 9.04}]
+    set tap_even [expr {$ya + $coarse::contact}]
     for {set n 2} {$n <= 14} {incr n 2} {
         coarse::riser [coarse::node_x $n] $tap_even [coarse::bar_y $yn0 $yp0 n]
     }
-    foreach n {0 16} {
-        coarse::run [coarse::node_x $n] $tap_even [coarse::bar_y $yn0 $yp0 n]
-        coarse::via1 [coarse::node_x $n] [coarse::bar_y $yn0 $yp0 n]
-    }
-    for {set n 1} {$n <= 15} {incr n 2} {
+    coarse::run [coarse::node_x 0] $tap_even [coarse::bar_y $yn0 $yp0 n]
+    coarse::via1 [coarse::node_x 0] [coarse::bar_y $yn0 $yp0 n]
+    coarse::run [coarse::node_x 16] $tap_even $middle
+    foreach n {1 5 9 13} {
         coarse::riser [coarse::node_x $n] [coarse::bar_y $yn0 $yp0 p] [coarse::bar_y $yn1 $yp1 p]
     }
-    foreach n {2 6 10 14} {
-        coarse::riser [coarse::node_x $n] [coarse::bar_y $yn1 $yp1 n] [coarse::bar_y $yn2 $yp2 n]
-    }
+    coarse::riser [coarse::node_x 7] [coarse::bar_y $yn1 $yp1 n] [coarse::bar_y $yn2 $yp2 n]
 
     # ODD TREE
     # R1: T(4j + 1) at node 15 - 4j and T(4j + 3) at 13 - 4j to N0_j at 14 - 4j
@@ -360,7 +404,7 @@ proc coarse_draw {} {
     coarse::jumper [coarse::node_x 4] [coarse::node_x 7] $middle
     coarse::jumper [coarse::node_x 9] [coarse::node_x 12] $middle
 
-    set tap_odd [expr {$yb - 9.04}]
+    set tap_odd [expr {$yb - $coarse::contact}]
     for {set n 1} {$n <= 15} {incr n 2} {
         coarse::riser [coarse::node_x $n] $tap_odd [coarse::bar_y $yn1o $yp1o n]
     }
@@ -372,7 +416,7 @@ proc coarse_draw {} {
     # The substrate strap lies on the right side of the string's ring.
     set wl [expr {[coarse::unit_xpos 0] + 0.5}]
     set wr [expr {[coarse::unit_xpos 17] - 0.5}]
-    set strap_vss [expr {[coarse::unit_xpos 17] + 1.38}]
+    set strap_vss [expr {[coarse::unit_xpos 17] + $coarse::ring_gap}]
     set strap_vdd [expr {$strap_vss + 1.2}]
     foreach {y1 y2 tie} [list \
         [expr {$yp0 - 1.715}] [expr {$yp1 + 1.715}] [expr {$e1 + 1.25}] \
@@ -381,15 +425,15 @@ proc coarse_draw {} {
         rect nwell $wl $y1 $wr $y2
         coarse::tie n [expr {$wl + 0.62}] [expr {$wr - 0.62}] $tie
         rect m1 [expr {$wr - 0.62}] [expr {$tie - 0.15}] [expr {$strap_vdd + 0.4}] [expr {$tie + 0.15}]
-        coarse::via1 $strap_vdd $tie
+        coarse::via_array via1 m1 m2 $strap_vdd $tie 2 2
     }
     foreach tie [list [expr {$e2 + 1.25}] [expr {$f2 - 1.25}]] {
         coarse::tie p $wl $wr $tie
         rect m1 $wr [expr {$tie - 0.15}] [expr {$strap_vss + 0.4}] [expr {$tie + 0.15}]
-        coarse::via1 $strap_vss $tie
+        coarse::via_array via1 m1 m2 $strap_vss $tie 2 2
     }
-    for {set y [expr {$yb - 9.0}]} {$y < $ya + 9.5} {set y [expr {$y + 6.0}]} {
-        coarse::via1 $strap_vss $y
+    for {set y [expr {$yb - $coarse::half}]} {$y < $ya + $coarse::head} {set y [expr {$y + 6.0}]} {
+        coarse::via_array via1 m1 m2 $strap_vss $y 1 2
     }
     rect m2 [expr {$strap_vss - 0.4}] 0 [expr {$strap_vss + 0.4}] $top
     rect m2 [expr {$strap_vdd - 0.4}] 0 [expr {$strap_vdd + 0.4}] $top
@@ -399,7 +443,7 @@ proc coarse_draw {} {
     set mid [coarse::node_x 8]
 
     # reference ends, through the heads of A(1) and A(16)
-    set yref [expr {$ya + 8.99}]
+    set yref [expr {$ya + $coarse::contact - 0.05}]
     coarse::via2 [coarse::unit_xpos 1] $yref
     coarse::via2 [coarse::unit_xpos 16] $yref
     rect m3 0 [expr {$yref - 0.2}] [coarse::unit_xpos 1] [expr {$yref + 0.2}]
@@ -428,11 +472,12 @@ proc coarse_draw {} {
     }
 
     # buffer inputs at the top and bottom edges
-    coarse::via1 $mid [coarse::bar_y $yn2 $yp2 p]
-    coarse::run $mid [coarse::bar_y $yn2 $yp2 p] [expr {$top - 0.8}]
-    coarse::via2 $mid [expr {$top - 0.8}]
-    rect m3 [expr {$mid - 0.5}] [expr {$top - 1.0}] [expr {$mid + 0.5}] $top
-    pin AE metal3 $mid [expr {$top - 0.5}]
+    set out [coarse::node_x 5]
+    coarse::via1 $out [coarse::bar_y $yn2 $yp2 p]
+    coarse::run $out [coarse::bar_y $yn2 $yp2 p] [expr {$top - 0.8}]
+    coarse::via2 $out [expr {$top - 0.8}]
+    rect m3 [expr {$out - 0.5}] [expr {$top - 1.0}] [expr {$out + 0.5}] $top
+    pin AE metal3 $out [expr {$top - 0.5}]
     coarse::via1 $mid [coarse::bar_y $yn2o $yp2o n]
     coarse::run $mid [coarse::bar_y $yn2o $yp2o n] 0.8
     coarse::via2 $mid 0.8
@@ -443,10 +488,10 @@ proc coarse_draw {} {
     set yvdd [expr {$yb - 4.0}]
     set yvss [expr {$yb - 2.0}]
     rect m3 [expr {$strap_vdd - 0.4}] [expr {$yvdd - 0.5}] $right [expr {$yvdd + 0.5}]
-    coarse::via2 $strap_vdd $yvdd
+    coarse::via_array via2 m2 m3 $strap_vdd $yvdd 2 2
     pin VDD metal3 [expr {$right - 0.5}] $yvdd
     rect m3 [expr {$strap_vss - 0.4}] [expr {$yvss - 0.5}] $right [expr {$yvss + 0.5}]
-    coarse::via2 $strap_vss $yvss
+    coarse::via_array via2 m2 m3 $strap_vss $yvss 2 2
     pin VSS metal3 [expr {$right - 0.5}] $yvss
 
     select top cell

@@ -85,7 +85,7 @@ def core_circuit(title, speed):
     """The drawn core with its bias block and its real loads: fine string, fine tree at fine code 8, output buffer."""
     lines = spice.preamble(title)
     return lines + [
-        "XCORE vrefl vrefh k0 k0b k1 k1b k2 k2b k3 k3b ibe ibo ve vo ve vo vdd 0 blatap_core",
+        "XCORE vrefl vrefh k1 k1b k2 k2b k3 k3b e0 e0b e1 e1b e2 e2b e3 e3b ibe ibo ve vo ve vo vdd 0 blatap_core",
         "XBIAS ibias fs fsb on onb ibe ibo ibout vdd 0 blatap_bias",
         "",
         "* LOADS",
@@ -118,6 +118,18 @@ def taps(folder, speed):
         value = f"(floor((v(word)+0.5)/{2 ** bit}) - 2*floor((v(word)+0.5)/{2 ** (bit + 1)}))"
         lines += [f"BK{bit} sk{bit} 0 v = {{vdd}}*{value}", f"BK{bit}B sk{bit}b 0 v = {{vdd}}*(1 - {value})",
                   f"RK{bit} sk{bit} k{bit} 500", f"RK{bit}B sk{bit}b k{bit}b 500"]
+
+    # even-tap index e = floor(k/2) + k0, E2..E0 as min(e, 7) and E3 at e = 8
+    segment = "floor(v(word)+0.5)"
+    index = f"(floor({segment}/2) + {segment} - 2*floor({segment}/2))"
+    capped = f"({index} - floor({index}/8))"
+    for bit in range(3):
+        value = f"(floor({capped}/{2 ** bit}) - 2*floor({capped}/{2 ** (bit + 1)}))"
+        lines += [f"BE{bit} se{bit} 0 v = {{vdd}}*{value}", f"BE{bit}B se{bit}b 0 v = {{vdd}}*(1 - {value})"]
+    value = f"floor({index}/8)"
+    lines += [f"BE3 se3 0 v = {{vdd}}*{value}", f"BE3B se3b 0 v = {{vdd}}*(1 - {value})"]
+    for bit in range(4):
+        lines += [f"RE{bit} se{bit} e{bit} 500", f"RE{bit}B se{bit}b e{bit}b 500"]
     lines += [".control", "save v(ve) v(vo)", f"dc vsegment 0 {SEGMENTS - 1} 1",
               "set wr_singlescale", "set wr_vecnames", f"wrdata taps_{speed}.txt v(ve) v(vo)", ".endc"]
 
@@ -133,11 +145,13 @@ def iso(folder, speed):
     edges = [FIRST_EDGE, FIRST_EDGE + HOLDS[speed]]
     stop = FIRST_EDGE + 2 * HOLDS[speed]
     lines = core_circuit(f"blatap_core steps of buffer E, {speed}", speed)
-    lines += ["* SEGMENT CODE 0, 15, 0"]
-    for bit in range(4):
-        lines += [f"VK{bit} sk{bit} 0 {pwl([0, '{vdd}', 0], edges)}",
-                  f"VK{bit}B sk{bit}b 0 {pwl(['{vdd}', 0, '{vdd}'], edges)}",
-                  f"RK{bit} sk{bit} k{bit} 500", f"RK{bit}B sk{bit}b k{bit}b 500"]
+    lines += ["* SEGMENT CODE 0, 15, 0", "* e goes from 0 to 8 and back, so E3..E0 switch as K3..K0 do."]
+    for line in ("k", "e"):
+        for bit in range(4):
+            lines += [f"V{line.upper()}{bit} s{line}{bit} 0 {pwl([0, '{vdd}', 0], edges)}",
+                      f"V{line.upper()}{bit}B s{line}{bit}b 0 {pwl(['{vdd}', 0, '{vdd}'], edges)}",
+                      f"R{line.upper()}{bit} s{line}{bit} {line}{bit} 500",
+                      f"R{line.upper()}{bit}B s{line}{bit}b {line}{bit}b 500"]
     lines += [".control", "save v(ve)", f"tran {MAX_STEPS[speed]:.3g} {stop:.9g} 0 {MAX_STEPS[speed]:.3g}",
               "set wr_singlescale", "set wr_vecnames", f"wrdata iso_{speed}.txt v(ve)", ".endc"]
 
