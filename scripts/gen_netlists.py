@@ -155,6 +155,13 @@ def xor(name, a, ab, b, bb, y, width=2.0):
     return mux(name, b, bb, a, ab, y, width)
 
 
+def filtered(name, raw, true, complement):
+    """Both phases of raw behind a slow inverter, which swallows pulses shorter than about 1 ns."""
+    lines = [mos(f"XMN{name}f", "n", f"{name}F", raw, "VSS", 0.5, FILTER_L),
+             mos(f"XMP{name}f", "p", f"{name}F", raw, "VDD", 1.0, FILTER_L)]
+    return lines + inverter(f"{name}a", f"{name}F", true, 2.0) + inverter(f"{name}b", true, complement, 2.0)
+
+
 def pair(name, a, y, yb, width=1.0):
     """Both phases of a, one inverter apart: yb = not a, y = not yb."""
     return inverter(f"{name}a", a, yb, width) + inverter(f"{name}b", yb, y, width)
@@ -189,9 +196,11 @@ def decoder():
         lines += inverter(f"F{i}a", f"D{i}", f"DN{i}")
         lines += inverter(f"F{i}b", f"DN{i}", true, FINE_W)
         lines += pass_gate(f"F{i}c", f"DN{i}", complement, FINE_W)
+    lines += ["* Where f and k0 flip together, the XOR's output passes through the other value whatever the order of",
+              "* its inputs (a pulse of about 2 V at tt), so each output goes through the same filter as the E lines."]
     for i in range(4):
-        lines += xor(f"X{i}", f"DT{i}", f"DB{i}", "XK0", "XK0B", f"G{i}")
-        lines += inverter(f"G{i}", f"G{i}", f"G{i}B", 2.0)
+        lines += xor(f"X{i}", f"DT{i}", f"DB{i}", "XK0", "XK0B", f"GX{i}")
+        lines += filtered(f"G{i}", f"GX{i}", f"G{i}", f"G{i}B")
 
     lines += ["", "* EVEN-TAP INDEX",
               "* e = j + k0 with j = k3 k2 k1, carries c1 = k1 k0 and c2 = k2 k1 k0. The 8:1 part of the even tree",
@@ -228,10 +237,7 @@ def decoder():
               "* hundred ps. A slow first inverter swallows pulses shorter than about 1 ns before the drivers, on all",
               "* four lines, so that they keep their relative timing."]
     for name, raw in (("E0", "M0"), ("E1", "M1"), ("E2", "S2"), ("E3", "S3T")):
-        lines += [mos(f"XMN{name}f", "n", f"{name}F", raw, "VSS", 0.5, FILTER_L),
-                  mos(f"XMP{name}f", "p", f"{name}F", raw, "VDD", 1.0, FILTER_L)]
-        lines += inverter(f"{name}a", f"{name}F", f"{name}", 2.0)
-        lines += inverter(f"{name}b", name, f"{name}B", 2.0)
+        lines += filtered(name, raw, name, f"{name}B")
 
     lines += ["", "* WIRE LOAD", "* estimated wire load, select lines run the length of the trees"]
     for i, node in enumerate(outputs):
