@@ -265,6 +265,32 @@ proc coarse::resistors {yb ya} {
     }
 }
 
+# CHARGE COMPENSATION
+# A cap_cmim of side a between the tree output (top plate) and a select line (bottom plate), centred on (x, yc).
+# A Metal5 tab takes the bottom plate to a via stack at ys, below or above the plate, where the select line
+# arrives on Metal3. The plate's Metal5 extends 0.6 um past the MIM.
+proc coarse::kick_cap {name a x yc ys} {
+    place cap_cmim $name $x $yc w $a l $a
+    set edge [expr {$a / 2.0 + 0.6}]
+    if {$ys < $yc} {
+        rect m5 [expr {$x - 0.355}] [expr {$ys - 0.355}] [expr {$x + 0.355}] [expr {$yc - $edge + 0.1}]
+    } else {
+        rect m5 [expr {$x - 0.355}] [expr {$yc + $edge - 0.1}] [expr {$x + 0.355}] [expr {$ys + 0.355}]
+    }
+    via_array via3 m3 m4 $x $ys 2 2
+    via_array via4 m4 m5 $x $ys 2 2
+}
+
+# The top plates joined on TopMetal1 from x1 to x2 along yc, and taken down to the output's Metal2 run at x
+proc coarse::kick_output {x yc x1 x2} {
+    rect metal6 [expr {$x1 - 1.0}] [expr {$yc - 1.0}] [expr {$x2 + 1.0}] [expr {$yc + 1.0}]
+    rect m5 [expr {$x - 0.6}] [expr {$yc - 0.6}] [expr {$x + 0.6}] [expr {$yc + 0.6}]
+    rect via5 [expr {$x - 0.31}] [expr {$yc - 0.31}] [expr {$x + 0.31}] [expr {$yc + 0.31}]
+    via_array via4 m4 m5 $x $yc 2 2
+    via_array via3 m3 m4 $x $yc 2 2
+    via2 $x $yc
+}
+
 # SELECT LINE
 # Metal3 from the bus line of its signal to x2
 proc coarse::line {signal y x2} {
@@ -286,8 +312,10 @@ proc coarse_draw {} {
     box 0 0 0 0
 
     # VERTICAL PLAN, BOTTOM UP
-    # f and e are the outer edges of the gate pads that face a channel
-    set f2 3.55
+    # f and e are the outer edges of the gate pads that face a channel. A bank of compensation capacitors
+    # lies below the odd tree and another above the even tree.
+    set bank 9.0
+    set f2 [expr {3.55 + $bank}]
     set yn2o [expr {$f2 + 0.77}]
     set yp2o [expr {$yn2o + $gap}]
     set f1 [expr {$yp2o + 1.27 + 3.7}]
@@ -305,7 +333,8 @@ proc coarse_draw {} {
     set yn2 [expr {$e2 + 3.7 + 0.77}]
     set yp2 [expr {$yn2 + $gap}]
     set e3 [expr {$yp2 + 1.27}]
-    set top [expr {$e3 + 2.35}]
+    set base [expr {$e3 + 2.35}]
+    set top [expr {$base + $bank}]
 
     coarse::resistors $yb $ya
 
@@ -329,6 +358,22 @@ proc coarse_draw {} {
         o2 n K3 [expr {$f2 - 1.55}] o2 n K3B [expr {$f2 - 2.15}]] {
         set lines($row,$kind,$signal) [coarse::line $signal $y $xend]
     }
+
+    # CAPACITOR BANKS
+    # One 15 fF unit for each step of the tap index that a line makes: K1, K2, K3 to AO, and E0, E1, E2, E3
+    # to AE. Each line reaches its capacitor's via stack on Metal3 at a height of its own.
+    set yc 4.75
+    foreach {signal a x ys} {K3 6.27 13.5 0.55 K2 4.42 21.0 1.3 K1 3.11 30.5 2.1} {
+        coarse::kick_cap XC$signal $a $x $yc $ys
+        set lines(kick,n,$signal) [coarse::line $signal $ys $x]
+    }
+    coarse::kick_output [coarse::node_x 8] $yc 13.5 30.5
+    set yc [expr {$base + 4.75}]
+    foreach {signal a x dy ys} {E2 6.27 13.5 0 0.55 E1 4.42 26.0 0 1.3 E0 3.11 32.0 0 2.1 E3 3.11 37.0 0.8 2.9} {
+        coarse::kick_cap XC$signal $a $x [expr {$yc + $dy}] [expr {$base + $ys}]
+        set lines(kick,p,$signal) [coarse::line $signal [expr {$base + $ys}] $x]
+    }
+    coarse::kick_output [coarse::node_x 5] $yc 13.5 37.0
 
     # EVEN TREE
     # R0: T(4j) at node 4j and T(4j + 2) at 4j + 2 to N0_j at 4j + 1 by e0

@@ -11,6 +11,7 @@ OUT_LOAD_F = 10
 FINE_W = 2.0           # the fine bits and k0 at the XOR
 WEAK_L = 2.0           # the slow edge of an ordered input
 FILTER_L = 4.0         # the E lines' pulse filter
+KICK_SIDES = {1: 3.11, 2: 4.42, 4: 6.27}   # cap_cmim sides for 15, 30 and 60 fF (1.5 fF/um2, 0.04 fF/um)
 
 
 def junction(width):
@@ -35,6 +36,12 @@ class Tree:
         self.comment = comment
         self.gate_note = gate_note
         self.wire_loads = wire_loads
+        self.kicks = []
+
+    def kick(self, output, weights):
+        """Capacitors from the tree's output to its select lines, weighted as the lines' steps of the tap index."""
+        for line, weight in weights:
+            self.kicks.append((output, line, weight))
 
     def gate(self, a, b, on, off):
         """Transmission gate between a and b, closed when on is high and off is low."""
@@ -80,6 +87,15 @@ class Tree:
                f"* SWITCHES",
                f"* nmos w {NMOS_W}u l {NMOS_L}u and pmos w {PMOS_W}u l {PMOS_L}u: {self.gate_note}"]
         out += self.lines
+        if self.kicks:
+            out += ["", "* CHARGE COMPENSATION",
+                    "* When the output moves by two taps (150 mV), the buffer's input pair takes its charge from the",
+                    "* string, and the string pulls the shared tap that the other buffer holds. Each capacitor carries",
+                    "* one 15 fF unit for every step of the index that its line makes, so the lines supply that charge",
+                    "* as they switch."]
+            for output, line, weight in self.kicks:
+                side = KICK_SIDES[weight]
+                out.append(f"XC{line} {output} {line} cap_cmim w={side}u l={side}u")
         if self.wire_loads:
             out += ["", "* WIRE LOAD", "* estimated wire load, tree nodes and output run"]
             for i, node in enumerate(self.loads):
@@ -98,6 +114,7 @@ def odd_tree():
     tree = Tree("blatap_ctree_odd", taps + select_ports(["K1", "K2", "K3"]) + ["AO", "VDD", "VSS"],
                 "odd coarse taps T(2j+1), j = k3 k2 k1, to the buffer O", GATE_SWEPT, wire_loads=False)
     tree.tree(taps, ["K1", "K2", "K3"], "AO")
+    tree.kick("AO", [("K1", 1), ("K2", 2), ("K3", 4)])
     return tree
 
 
@@ -108,6 +125,7 @@ def even_tree():
                 GATE_SWEPT, wire_loads=False)
     tree.tree(taps[:8], ["E0", "E1", "E2"], "N2_0")
     tree.mux("N2_0", "T16", "E3", "AE")
+    tree.kick("AE", [("E0", 1), ("E1", 2), ("E2", 4), ("E3", 1)])
     return tree
 
 
