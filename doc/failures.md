@@ -193,3 +193,33 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   difference is 9.85 % (tt, fast fall) in CI at ab5afcb. The datasheet says that these slew rates are effective
   values, not the buffers' slopes. The figures before the fix come from scratch runs of the bench's transistor
   side that were not kept.
+
+## Coarse trees: glitch at every shared tap
+- Seen in the `carry` bench (one-code steps across the boundaries 15, 31, 127 and 239, fast mode, tt, extracted
+  core) on the design of commit 02224bb: at 127 to 128 buffer E, which holds the shared tap T8 on both codes,
+  moved 7.9 LSB, VOUT left the band between the two codes' levels by 2.66 LSB and took 180 ns to come within
+  0.5 LSB. At ss_cold the excursion was 3.90 LSB, at ss_hot 1.67 LSB.
+- First reading: the even tree decoded a leaf pair by k0 under an 8:1 tree by k3..k1, so it reached T8 through a
+  new path at 127 to 128, whose nodes still held other taps. The fix was the even-tap index e = floor(k/2) + k0
+  (E0..E3) and a 9:1 even tree, so that the E lines hold at every even boundary. With it (commit 340c793, same
+  bench) buffer E still moved 7.2 LSB up and 6.7 LSB down, and VOUT 2.34 and 2.97 LSB: the path was not the
+  main cause.
+- Cause: at the same boundary the other tree moves by two taps (150 mV, T7 to T9 in the odd tree). Its output
+  carries the isolation buffer's input pair (250 um2 of gate), whose charge comes from the new tap through the
+  string. A transient of the whole DAC at tt (schematic) showed T9 falling 73 mV and T8 43 mV within 1.4 ns, and
+  both recovering over about 50 ns. The shared tap sits next to the new one, so it follows. The old even tree's
+  path change had moved T8 the other way and hid part of it.
+- Fix: capacitors from each tree's output to its select lines, one 15 fF unit for every step of the tap index
+  that a line makes (K1, K2, K3 with 1, 2, 4 units to AO; E0, E1, E2, E3 with 1, 2, 4, 1 units to AE), so the
+  lines supply the charge as they switch. At commit 06ddc85 (extracted, tt, fast) buffer E moves 3.4 and 3.0 LSB
+  at 127 to 128 and back, and VOUT 0.51 and 1.28 LSB, settling in 118 and 145 ns. Part of the down-step figure is
+  the new fine tap moving the wrong way while the other buffer covers 150 mV, which no change of the trees removes.
+
+## Decoder: fine-code XOR pulses at every segment boundary
+- Seen in the transient of the `decoder` bench (every boundary up and back, 1 ns edges) on the decoder of commit
+  ab7df6b: the G lines moved by up to 1.98 V at tt, where g must hold.
+- Cause: at a boundary f and k0 flip together, and an XOR whose two inputs both change passes through the other
+  value whatever their order. Matching the delays of the select and the data only narrows the pulse.
+- Fix: each XOR output passes a slow first inverter (4 um long devices), as the E lines do. The worst move is now
+  0.034, 0.035, 0.028 and 0.038 V at tt, ss_cold, ss_hot and ff_cold (commit 19509ee), and the E lines' at most
+  0.044 V, at a delay from pin to E line of 3.2 to 6.2 ns.
