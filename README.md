@@ -13,9 +13,9 @@ opposite direction on odd segments, by XOR gates on the fine code.
 ```
 VREFH ─┬─ coarse string ─┬─ odd tree  (T1, T3 .. T15; k3..k1) ──────────── AO ─ [iso O] ─ VO ─┐
        │  16 x 7.6 kOhm  │                                                                    │ fine string
-VREFL ─┘  dummy ends     └─ even tree (T0, T2 .. T16; leaf by k0, k3..k1) ─ AE ─ [iso E] ─ VE ─┤ 16 x 10 kOhm
+VREFL ─┘  dummy ends     └─ even tree (T0, T2 .. T16; e3..e0) ───────────── AE ─ [iso E] ─ VE ─┤ 16 x 10 kOhm
                                                                                               │ F0 = VE .. F16 = VO
-D7..D0, FAST, EN ─ [decoder: both phases, g = f xor k0] ─ fine tree (leaf by k0, g3..g0) ── FI ─ [output buffer] ─ VOUT
+D7..D0, FAST, EN ─ [decoder: both phases, e = floor(k/2) + k0, g = f xor k0] ─ fine tree (leaf by k0, g3..g0) ── FI ─ [output buffer] ─ VOUT
 IBIAS ─ [bias: one current per amplifier, x1 fast, x1/5 low-power, off with EN low]
 ```
 
