@@ -27,13 +27,15 @@
 # Metal1 (about 0.3 Ohm, the same at every tap), and the wires from the taps to the trees carry no DC current.
 #
 # SWITCH ROWS
-# Each tree is a stack of rows of transmission gates on the 2 um grid of the string: in the even tree a k0
-# row, a k1 row and a row that holds the k2 and k3 gates, in the odd tree a k1 row and a k2 and k3 row. The
+# Each tree is a stack of rows of transmission gates on the 2 um grid of the string: in the even tree an e0
+# row, a row that holds the e1 and e2 gates and an e3 row, in the odd tree a k1 row and a k2 and k3 row. The
 # nodes of a row sit between its switches, the NMOS and PMOS of a gate share a column, and mirrored rows share
-# a well or a substrate strip. In the last row a Metal3 jumper takes each k2 output over an input node to its
-# k3 gate in the middle. The select lines run on Metal3 in the channels between rows and meet a Metal2 bus on
+# a well or a substrate strip. In the row of two select bits a Metal3 jumper takes each output of the first bit
+# over an input node to its gate of the second bit in the middle, and in the e3 row a Metal3 jumper brings T16
+# over from the right. The select lines run on Metal3 in the channels between rows and meet a Metal2 bus on
 # the left, the gate stubs and the risers between rows run on Metal2, and the node bars on Metal1. Metal4 is
-# not used.
+# used only in the via stacks of the capacitor banks, below the odd tree and above the even tree, whose
+# bottom plates are the select lines and whose top plates are joined on TopMetal1 to AO and AE.
 
 namespace eval coarse {
     variable unit_l 17.5        ;# rppd body of one unit
