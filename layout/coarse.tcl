@@ -316,7 +316,7 @@ proc coarse_draw {} {
     # VERTICAL PLAN, BOTTOM UP
     # f and e are the outer edges of the gate pads that face a channel. A bank of compensation capacitors
     # lies below the odd tree and another above the even tree.
-    set bank 9.0
+    set bank 10.5
     set f2 [expr {3.55 + $bank}]
     set yn2o [expr {$f2 + 0.77}]
     set yp2o [expr {$yn2o + $gap}]
@@ -362,20 +362,20 @@ proc coarse_draw {} {
     }
 
     # CAPACITOR BANKS
-    # One 15 fF unit for each step of the tap index that a line makes: K1, K2, K3 to AO, and E0, E1, E2, E3
+    # One 21 fF unit for each step of the tap index that a line makes: K1, K2, K3 to AO, and E0, E1, E2, E3
     # to AE. Each line reaches its capacitor's via stack on Metal3 at a height of its own.
-    set yc 4.75
-    foreach {signal a x ys} {K3 6.27 13.5 0.55 K2 4.42 21.0 1.3 K1 3.11 30.5 2.1} {
+    set yc 5.5
+    foreach {signal a x ys} {K3 7.43 13.5 0.55 K2 5.24 22.0 1.3 K1 3.69 31.0 2.1} {
         coarse::kick_cap XC$signal $a $x $yc $ys
         set lines(kick,n,$signal) [coarse::line $signal $ys $x]
     }
-    coarse::kick_output [coarse::node_x 8] $yc 13.5 30.5
-    set yc [expr {$base + 4.75}]
-    foreach {signal a x dy ys} {E2 6.27 13.5 0 0.55 E1 4.42 26.0 0 1.3 E0 3.11 32.0 0 2.1 E3 3.11 37.0 0.8 2.9} {
+    coarse::kick_output [coarse::node_x 8] $yc 13.5 31.0
+    set yc [expr {$base + 5.5}]
+    foreach {signal a x dy ys} {E2 7.43 13.5 0 0.55 E1 5.24 26.0 0 1.3 E0 3.69 32.5 0 2.1 E3 3.69 38.0 0.3 2.9} {
         coarse::kick_cap XC$signal $a $x [expr {$yc + $dy}] [expr {$base + $ys}]
         set lines(kick,p,$signal) [coarse::line $signal [expr {$base + $ys}] $x]
     }
-    coarse::kick_output [coarse::node_x 5] $yc 13.5 37.0
+    coarse::kick_output [coarse::node_x 5] $yc 13.5 38.0
 
     # EVEN TREE
     # R0: T(4j) at node 4j and T(4j + 2) at 4j + 2 to N0_j at 4j + 1 by e0

@@ -11,7 +11,7 @@ OUT_LOAD_F = 10
 FINE_W = 2.0           # the fine bits and k0 at the XOR
 WEAK_L = 2.0           # the slow edge of an ordered input
 FILTER_L = 4.0         # the E lines' pulse filter
-KICK_SIDES = {1: 3.11, 2: 4.42, 4: 6.27}   # cap_cmim sides for 15, 30 and 60 fF (1.5 fF/um2, 0.04 fF/um)
+KICK_SIDES = {1: 3.69, 2: 5.24, 4: 7.43}   # cap_cmim sides for 21, 42 and 84 fF (1.5 fF/um2, 0.04 fF/um)
 
 
 def junction(width):
@@ -91,8 +91,10 @@ class Tree:
             out += ["", "* CHARGE COMPENSATION",
                     "* When the output moves by two taps (150 mV), the buffer's input pair takes its charge from the",
                     "* string, and the string pulls the shared tap that the other buffer holds. Each capacitor carries",
-                    "* one 15 fF unit for every step of the index that its line makes, so the lines supply that charge",
-                    "* as they switch."]
+                    "* one 21 fF unit for every step of the index that its line makes, so the lines supply that charge",
+                    "* as they switch. A rising output takes more charge than a falling one (the pair's tail follows the",
+                    "* lower input), so one unit cannot serve both. 21 fF gave the least worst excursion of 15, 18 and",
+                    "* 21 fF in the carry bench at the four corners."]
             for output, line, weight in self.kicks:
                 side = KICK_SIDES[weight]
                 out.append(f"XC{line} {output} {line} cap_cmim w={side}u l={side}u")
