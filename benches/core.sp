@@ -7,7 +7,7 @@ blatap_core tap voltages through both isolation buffers, segment codes 0 to 15
 * Each segment code is held for HOLD, long enough for a two-segment step in either speed.
 .param hold = {4u + (1 - speed)*16u}
 
-XCORE vrefl vrefh k0 k0b k1 k1b k2 k2b k3 k3b ibe ibo ve vo ve vo vdd 0 blatap_core
+XCORE vrefl vrefh k0 k0b k1 k1b k2 k2b k3 k3b ibe ibo ve vo ve vo on onb vdd 0 blatap_core
 XBIAS ibias fs fsb on onb ibe ibo ibout vdd 0 blatap_bias
 
 * LOADS: FINE STRING, FINE TREE AT FINE CODE 8, OUTPUT BUFFER

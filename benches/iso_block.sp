@@ -2,7 +2,7 @@ iso_block
 .include $ROOT/circuits/blatap_iso.spice
 
 * BUFFER
-XDUT IN FB OUT IB VDD 0 blatap_iso
+XDUT IN FB OUT IB VDD 0 VDD 0 blatap_iso
 
 * SUPPLY AND BIAS
 VDD VDD 0 dc {vdd} ac 0

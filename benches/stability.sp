@@ -7,7 +7,7 @@ blatap loop gain of each amplifier, loops opened in place
 XDEC d0 d1 d2 d3 d4 d5 d6 d7 fast en K0 K0B K1 K1B K2 K2B K3 K3B G0 G0B G1 G1B G2 G2B G3 G3B
 + FS FSB ON ONB vdd 0 blatap_dec
 XBIAS ibias FS FSB ON ONB IBE IBO IBOUT vdd 0 blatap_bias
-XCORE vrefl vrefh K0 K0B K1 K1B K2 K2B K3 K3B IBE IBO FBE FBO VE VO vdd 0 blatap_core
+XCORE vrefl vrefh K0 K0B K1 K1B K2 K2B K3 K3B IBE IBO FBE FBO VE VO ON ONB vdd 0 blatap_core
 XFSTR VE F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 VO 0 blatap_fstring
 XFTREE VE F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 VO G0 G0B G1 G1B G2 G2B G3 G3B K0 K0B FI
 + vdd 0 blatap_ftree

@@ -34,13 +34,13 @@ foreach level 1 0
       alterparam ones = 0
     end
     reset
-    save v(xdut.xcore.xisoe.tail) v(xdut.xcore.xisoe.nwell) v(xdut.xcore.xisoo.tail) v(xdut.xcore.xisoo.nwell)
+    save v(xdut.xcore.xisoe_tail) v(xdut.xcore.xisoe_nwell) v(xdut.xcore.xisoo_tail) v(xdut.xcore.xisoo_nwell)
     tran 5n 20u 0 10n
 
     let even_peak = 1000
     let odd_peak = 1000
-    let even_forward = v(xdut.xcore.xisoe.tail) - v(xdut.xcore.xisoe.nwell)
-    let odd_forward = v(xdut.xcore.xisoo.tail) - v(xdut.xcore.xisoo.nwell)
+    let even_forward = v(xdut.xcore.xisoe_tail) - v(xdut.xcore.xisoe_nwell)
+    let odd_forward = v(xdut.xcore.xisoo_tail) - v(xdut.xcore.xisoo_nwell)
     meas tran even_peak max even_forward from=0 to=20u
     meas tran odd_peak max odd_forward from=0 to=20u
     if $level = 1

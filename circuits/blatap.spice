@@ -7,7 +7,7 @@ XBIAS IBIAS FS FSB ON ONB IBE IBO IBOUT VDD VSS blatap_bias
 
 * The isolation buffers' inverting inputs are tied here, outside the drawn core, so that the stability bench
 * can open each loop.
-XCORE VREFL VREFH K0 K0B K1 K1B K2 K2B K3 K3B IBE IBO VE VO VE VO VDD VSS blatap_core
+XCORE VREFL VREFH K0 K0B K1 K1B K2 K2B K3 K3B IBE IBO VE VO VE VO ON ONB VDD VSS blatap_core
 
 * FINE STRING AND TREE
 XFSTR VE F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 VO VSS blatap_fstring

@@ -1,4 +1,4 @@
-.subckt blatap_iso IN FB OUT IB VDD VSS
+.subckt blatap_iso IN FB OUT IB ON ONB VDD VSS
 
 * BIAS
 * All PMOS sources use 2.5 um fingers at l=4u, so the current ratios are finger counts (4 : 7 : 39).
@@ -23,9 +23,15 @@ XCW2 NWELL VSS cap_cmim w=25.5u l=25.5u
 XCW3 NWELL VSS cap_cmim w=25.5u l=25.5u
 XCW4 NWELL VSS cap_cmim w=25.5u l=25.5u
 
+XMBY NWELL POR VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMPR POR VSS VDD VDD sg13_hv_pmos w=0.3u l=100u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMPC VSS POR VSS VSS sg13_hv_nmos w=10u l=10u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+
 * OUTPUT STAGE
 XM6 OUT X VSS VSS sg13_hv_nmos w=48u l=2u ng=6 as=13.44p ad=13.44p ps=59.36u pd=59.36u   $ wide for gm at low power
 XM7 OUT IB VDD VDD sg13_hv_pmos w=97.5u l=4u ng=39 as=24p ad=24p ps=119.2u pd=119.2u      $ 9.75 x IB, 3.9 uA at low power
+XMXOFF X ON VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMXS X ONB MIR VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
 
 * COMPENSATION
 * RZ is far above 1/gm of XM6 (about 4.3 kOhm in fast mode). Its left-half-plane zero lands near the fast crossover

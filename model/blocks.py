@@ -85,7 +85,7 @@ def core_circuit(title, speed):
     """The drawn core with its bias block and its real loads: fine string, fine tree at fine code 8, output buffer."""
     lines = spice.preamble(title)
     return lines + [
-        "XCORE vrefl vrefh k0 k0b k1 k1b k2 k2b k3 k3b ibe ibo ve vo ve vo vdd 0 blatap_core",
+        "XCORE vrefl vrefh k0 k0b k1 k1b k2 k2b k3 k3b ibe ibo ve vo ve vo on onb vdd 0 blatap_core",
         "XBIAS ibias fs fsb on onb ibe ibo ibout vdd 0 blatap_bias",
         "",
         "* LOADS",
