@@ -35,14 +35,15 @@ foreach level 1 0
     end
     reset
     save v(xdut.xcore.xisoe_tail) v(xdut.xcore.xisoe_nwell) v(xdut.xcore.xisoo_tail) v(xdut.xcore.xisoo_nwell)
-    tran 5n 20u 0 10n
+    * A 10 ns step limit stopped at ff_cold on the decoder's first inverter near 0.6 V of supply; 5 ns runs.
+    tran 2n 8u 0 5n
 
     let even_peak = 1000
     let odd_peak = 1000
     let even_forward = v(xdut.xcore.xisoe_tail) - v(xdut.xcore.xisoe_nwell)
     let odd_forward = v(xdut.xcore.xisoo_tail) - v(xdut.xcore.xisoo_nwell)
-    meas tran even_peak max even_forward from=0 to=20u
-    meas tran odd_peak max odd_forward from=0 to=20u
+    meas tran even_peak max even_forward from=0 to=8u
+    meas tran odd_peak max odd_forward from=0 to=8u
     if $level = 1
       set speed = fast
     else

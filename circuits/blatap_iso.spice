@@ -24,8 +24,8 @@ XCW3 NWELL VSS cap_cmim w=25.5u l=25.5u
 XCW4 NWELL VSS cap_cmim w=25.5u l=25.5u
 
 XMBY NWELL POR VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMPR POR VSS VDD VDD sg13_hv_pmos w=0.3u l=100u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XMPC VSS POR VSS VSS sg13_hv_nmos w=10u l=10u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMPR POR VSS VDD VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMPC VSS POR VSS VSS sg13_hv_nmos w=10u l=12u ng=2 as=2.4p ad=4.8p ps=11.92u pd=21.92u
 
 * OUTPUT STAGE
 XM6 OUT X VSS VSS sg13_hv_nmos w=48u l=2u ng=6 as=13.44p ad=13.44p ps=59.36u pd=59.36u   $ wide for gm at low power
