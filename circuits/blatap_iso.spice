@@ -10,6 +10,8 @@ XMT TAIL IB VDD VDD sg13_hv_pmos w=17.5u l=4u ng=7 as=4.8p ad=4.8p ps=23.84u pd=
 * 0.3 V input while the mirror gates sit at about 1 V.
 XM1 MIR FB TAIL NWELL sg13_hv_pmos w=50u l=5u ng=4 as=15p ad=15p ps=64.9u pd=64.9u         $ 250 um2 for offset
 XM2 X IN TAIL NWELL sg13_hv_pmos w=50u l=5u ng=4 as=15p ad=15p ps=64.9u pd=64.9u
+XMD1 MIR NWELL NWELL NWELL sg13_hv_pmos w=12.5u l=5u ng=1 as=3.75p ad=3.75p ps=13.1u pd=13.1u  $ dummy finger
+XMD2 MIR NWELL NWELL NWELL sg13_hv_pmos w=12.5u l=5u ng=1 as=3.75p ad=3.75p ps=13.1u pd=13.1u  $ dummy finger
 XM3 MIR MIR VSS VSS sg13_hv_nmos w=4u l=20u ng=2 as=1.44p ad=1.44p ps=7.44u pd=7.44u      $ long, strongly inverted for low gm
 XM4 X MIR VSS VSS sg13_hv_nmos w=4u l=20u ng=2 as=1.44p ad=1.44p ps=7.44u pd=7.44u
 
@@ -25,13 +27,13 @@ XCW4 NWELL VSS cap_cmim w=25.5u l=25.5u
 
 XMBY NWELL POR VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMPR POR VSS VDD VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XMPC VSS POR VSS VSS sg13_hv_nmos w=10u l=12u ng=2 as=2.4p ad=4.8p ps=11.92u pd=21.92u
+XMPC VSS POR VSS VSS sg13_hv_nmos w=20u l=6u ng=2 as=4.8p ad=2.4p ps=21.92u pd=10.96u
 
 * OUTPUT STAGE
 XM6 OUT X VSS VSS sg13_hv_nmos w=48u l=2u ng=6 as=13.44p ad=13.44p ps=59.36u pd=59.36u   $ wide for gm at low power
 XM7 OUT IB VDD VDD sg13_hv_pmos w=97.5u l=4u ng=39 as=24p ad=24p ps=119.2u pd=119.2u      $ 9.75 x IB, 3.9 uA at low power
 XMXOFF X ON VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XMXS X ONB MIR VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMXS X ONB MIR VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * COMPENSATION
 * RZ is far above 1/gm of XM6 (about 4.3 kOhm in fast mode). Its left-half-plane zero lands near the fast crossover

@@ -47,7 +47,7 @@ blatap_iso_draw
 # The coarse cell stands on the left with AE on its top edge and AO on its bottom edge. Buffer O sits to the
 # right at the bottom and buffer E above it, mirrored, so that both buffers' VDD pads face each other across
 # the middle and each buffer input faces its tree output. The channel between the columns carries the supplies.
-set iso_w 107.1
+set iso_w 117.86
 set iso_h 64.0
 set coarse_w 45.0
 set coarse_h 92.63
@@ -63,7 +63,8 @@ foreach {name index} {K0 0 K0B 1 K1 2 K1B 3 K2 4 K2B 5 K3 6 K3B 7} {
     lappend coarse_pads $name [list 0.50 [expr {22.02 + 1.6 * $index}]]
 }
 # pads of the buffer (its own coordinates)
-set iso_pads {IN {0.6 13.93} FB {0.6 26.87} IB {0.6 34.29} VDD {0.6 63.5} VSS {0.6 0.5} OUT {106.5 40.0}}
+set iso_pads {IN {0.6 13.93} FB {0.6 26.87} IB {0.6 34.29} VDD {0.6 63.5} VSS {0.6 0.5} OUT {117.26 40.0}
+              ON {0.6 55.82} ONB {0.6 9.77}}
 
 proc at_coarse {name} {
     global coarse_pads coarse_y
@@ -145,7 +146,16 @@ foreach {name pad} {FBE FB IBE IB VE OUT} {
     rect m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
     pin $name m3 $x $y
 }
+# ON and ONB run on Metal3 in the channel, ONB outside so that neither crosses the other
 set mid [expr {$top / 2.0}]
+foreach {name x} {ON 55.0 ONB 54.2} {
+    lassign [at_isoo $name] ox oy
+    lassign [at_isoe $name] ex ey
+    vwire m3 $x $oy $ey 0.3
+    hwire m3 $x $ox $oy 0.3
+    hwire m3 $x $ex $ey 0.3
+    pin $name m3 $x $mid
+}
 pin VDD m4 $vdd_x $mid
 pin VSS m5 $vss_x $mid
 

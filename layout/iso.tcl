@@ -67,6 +67,14 @@ proc iso_trunk {x y1 y2 vias} {
     }
 }
 
+# Via stack from a Metal2 pad up to Metal4
+proc iso_m2_to_m4 {x y} {
+    iso_via via2 $x $y
+    iso_pad m3 $x $y 0.25 0.25
+    iso_via via3 $x $y
+    iso_pad m4 $x $y 0.25 0.25
+}
+
 # Uses place, rect and pin of the calling script, and leaves blatap_iso as the edit cell
 proc blatap_iso_draw {} {
     load blatap_iso
@@ -75,22 +83,24 @@ proc blatap_iso_draw {} {
     # FLOORPLAN
     # NMOS mirror at the bottom, input pair and XM6 above it, PMOS sources on top, the rppd
     # resistors on the right. The MIM capacitors lie over the devices (CW) and the resistors (CC).
-    set width 107.1
+    # Everything right of the input pair moves by the two dummy fingers' pitch
+    set shift 10.76
+    set width [expr {107.1 + $shift}]
     set height 64.0
     set mirror_x 32.0
     set mirror_y {4.0 8.04}
-    set pair_x 31.0
+    set pair_x [expr {31.0 + $shift / 2.0}]
     set pair_y 20.4
-    set xm6_x 66.83
+    set xm6_x [expr {66.83 + $shift}]
     set xm6_y 20.4
     set bank_y {32.82 38.04 43.26 48.48}
     set bank_x 38.19
     set xm7_nf 13
     set xmt_x 25.05
     set xmb_x 51.70
-    set rw_x 78.46
+    set rw_x [expr {78.46 + $shift}]
     set rw_pitch 1.62
-    set rz_x 96.21
+    set rz_x [expr {96.21 + $shift}]
     set rz_pitch 2.12
     set res_y 32.0
     set rw_length 57.7
@@ -102,19 +112,21 @@ proc blatap_iso_draw {} {
     set xl_x 4.0
     set mirl_x 5.0
     set vdd_x 7.5
-    set mirr_x 55.5
-    set xr_x 56.5
-    set out_x 75.5
-    set vssr_x 76.3
+    set mirr_x [expr {55.5 + $shift}]
+    set xr_x [expr {56.5 + $shift}]
+    set out_x [expr {75.5 + $shift}]
+    set vssr_x [expr {76.3 + $shift}]
 
     # DEVICES
     # Mirror as two rows, XM3 and XM4 crossed (AB over BA). Each row is D0 S1 D2 with gates on MIR.
     place sg13_hv_nmos XM34A $mirror_x [lindex $mirror_y 0] w 2 l 20 nf 2 guard 1
     place sg13_hv_nmos XM34B $mirror_x [lindex $mirror_y 1] w 2 l 20 nf 2 guard 1
 
-    # Input pair ABBA in its own well. Drain strips 0, 4, 8 are XM1 (MIR), strips 2, 6 are XM2 (X),
-    # so fingers 0, 3, 4, 7 belong to XM1 and fingers 1, 2, 5, 6 to XM2.
-    place sg13_hv_pmos XM12 $pair_x $pair_y w 12.5 l 5 nf 8 guard 1
+    # Input pair ABBA in its own well, between two dummy fingers. Drain strips 1, 5, 9 are XM1 (MIR), strips
+    # 3, 7 are XM2 (X), so fingers 1, 4, 5, 8 belong to XM1 and fingers 2, 3, 6, 7 to XM2. The edge fingers see
+    # well proximity and stress that the kit's hv models do not carry, so fingers 0 and 9 are dummies, off with
+    # gate and outer strip on the filtered well.
+    place sg13_hv_pmos XM12 $pair_x $pair_y w 12.5 l 5 nf 10 guard 1
 
     place sg13_hv_nmos XM6 $xm6_x $xm6_y w 8 l 2 nf 6 guard 1
 
@@ -145,7 +157,7 @@ proc blatap_iso_draw {} {
             incr index
         }
     }
-    set cc_x 91.7
+    set cc_x [expr {91.7 + $shift}]
     place cap_cmim XCC $cc_x $res_y w 27 l 27
 
     # RAILS
@@ -189,30 +201,40 @@ proc blatap_iso_draw {} {
 
     # INPUT PAIR
     set strips {}
-    for {set k 0} {$k <= 8} {incr k} {
-        lappend strips [iso_strip $pair_x 8 5 $k]
+    for {set k 0} {$k <= 10} {incr k} {
+        lappend strips [iso_strip $pair_x 10 5 $k]
     }
     set fingers {}
-    for {set j 0} {$j < 8} {incr j} {
-        lappend fingers [iso_finger $pair_x 8 5 $j]
+    for {set j 0} {$j < 10} {incr j} {
+        lappend fingers [iso_finger $pair_x 10 5 $j]
     }
     set mir_y [expr {$pair_y + 3.6}]
     set tail_y [expr {$pair_y - 3.6}]
     set fb_y [expr {$pair_y + 6.47}]
     set in_y [expr {$pair_y - 6.47}]
     iso_bus [expr {$mirl_x - 0.15}] [expr {$mirr_x + 0.15}] $mir_y \
-        [list $mirl_x [lindex $strips 0] [lindex $strips 4] [lindex $strips 8] $mirr_x]
+        [list $mirl_x [lindex $strips 1] [lindex $strips 5] [lindex $strips 9] $mirr_x]
     iso_bus [expr {$xl_x - 0.15}] [expr {$xr_x + 0.15}] $pair_y \
-        [list $xl_x [lindex $strips 2] [lindex $strips 6] $xr_x]
-    iso_bus [expr {$tail_x - 0.15}] [expr {[lindex $strips 7] + 0.15}] $tail_y \
-        [list $tail_x [lindex $strips 1] [lindex $strips 3] [lindex $strips 5] [lindex $strips 7]]
-    iso_bus 0 [expr {[lindex $fingers 7] + 0.5}] $fb_y \
-        [list [lindex $fingers 0] [lindex $fingers 3] [lindex $fingers 4] [lindex $fingers 7]]
-    iso_bus 0 [expr {[lindex $fingers 6] + 0.5}] $in_y \
-        [list [lindex $fingers 1] [lindex $fingers 2] [lindex $fingers 5] [lindex $fingers 6]]
+        [list $xl_x [lindex $strips 3] [lindex $strips 7] $xr_x]
+    iso_bus [expr {$tail_x - 0.15}] [expr {[lindex $strips 8] + 0.15}] $tail_y \
+        [list $tail_x [lindex $strips 2] [lindex $strips 4] [lindex $strips 6] [lindex $strips 8]]
+    iso_bus 0 [expr {[lindex $fingers 8] + 0.5}] $fb_y \
+        [list [lindex $fingers 1] [lindex $fingers 4] [lindex $fingers 5] [lindex $fingers 8]]
+    iso_bus 0 [expr {[lindex $fingers 7] + 0.5}] $in_y \
+        [list [lindex $fingers 2] [lindex $fingers 3] [lindex $fingers 6] [lindex $fingers 7]]
+
+    # dummies: outer strips and top gate contacts joined to the well ring on Metal1
+    set outer_left [lindex $strips 0]
+    set outer_right [lindex $strips 10]
+    rect m1 [expr {$outer_left - 0.55}] [expr {$pair_y - 6.0}] $outer_left [expr {$pair_y + 6.0}]
+    rect m1 $outer_right [expr {$pair_y - 6.0}] [expr {$outer_right + 0.55}] [expr {$pair_y + 6.0}]
+    foreach j {0 9} {
+        set x [lindex $fingers $j]
+        rect m1 [expr {$x - 2.3}] [expr {$pair_y + 6.5}] [expr {$x + 2.3}] [expr {$pair_y + 6.85}]
+    }
 
     # well ring to NWELL, then over to the well filter
-    set well_x [expr {$pair_x + 22.03}]
+    set well_x [expr {$pair_x + 27.41}]
     set well_y [expr {$pair_y + 6.1}]
     set nwell_y 28.6
     iso_ring_tap $well_x $well_y m3
@@ -369,19 +391,138 @@ proc blatap_iso_draw {} {
 
     # TopMetal1 from CW to the NWELL end of the well filter
     set tv_y 58.25
-    rect metal6 60.0 57.0 79.5 59.5
+    rect metal6 60.0 57.0 [expr {79.5 + $shift}] 59.5
     iso_via via2 $rw_x $tv_y
     iso_m3_to_tm1 $rw_x $tv_y
 
     # CC: bottom plate on OUT, top plate up to the ZC end of the nulling resistor
     iso_bus [expr {$out_x - 0.15}] $width $out_y {}
-    iso_m3_to_m5 100.0 $out_y
+    iso_m3_to_m5 [expr {100.0 + $shift}] $out_y
     set zc_y 50.5
     set zc_top [expr {$res_y + $head}]
     iso_vwire m2 $rz_x [expr {$zc_y - 0.15}] [expr {$zc_top + 0.185}]
     iso_via via2 $rz_x $zc_y
     iso_m3_to_tm1 $rz_x $zc_y
     rect metal6 [expr {$rz_x - 1.0}] 44.8 [expr {$rz_x + 1.0}] 51.5
+
+    # PAIR WELL TIE
+    # A VSS P+ ring 0.9 um outside the pair's well, strapped on Metal1 to the mirror's ring below it.
+    # The well reaches VDD only through the filter, so its own N+ ring is no tie to a supply.
+    set well_left [expr {$pair_x - 28.18}]
+    set well_right [expr {$pair_x + 28.18}]
+    set well_bottom [expr {$pair_y - 7.61}]
+    set well_top [expr {$pair_y + 7.61}]
+    box [expr {$well_left - 0.9}] [expr {$well_bottom - 0.9}] [expr {$well_right + 0.9}] [expr {$well_top + 0.9}]
+    sg13g2::guard_ring_draw hvpsc hvpsd
+    foreach x {20.0 44.0} {
+        rect m1 [expr {$x - 0.15}] 9.6 [expr {$x + 0.15}] [expr {$well_bottom - 0.8}]
+    }
+
+    # ENABLE PARKING
+    # While disabled, XMXOFF feeds about a microamp into X and XMXS joins X to the mirror diode, so the
+    # second stage sits at its working point and holds OUT low. XMXS lies below XM6, XMXOFF above the bank.
+    set xs_x [expr {$xm6_x - 6.59}]
+    set xs_y 10.5
+    place sg13_hv_nmos XMXS $xs_x $xs_y w 1 l 0.45 nf 1 guard 1
+    iso_via via2 [expr {$xs_x - 0.415}] $xs_y
+    iso_hwire m3 [expr {$mirr_x - 0.15}] [expr {$xs_x - 0.265}] $xs_y
+    iso_via via2 $mirr_x $xs_y
+    iso_via via2 [expr {$xs_x + 0.415}] $xs_y
+    iso_vwire m3 [expr {$xs_x + 0.415}] [expr {$xs_y - 0.15}] [expr {$x_gate_y + 0.15}]
+    iso_ring_tap [expr {$xs_x + 0.7}] [expr {$xs_y - 1.09}] m3
+    iso_vwire m3 [expr {$xs_x + 0.7}] 0 [expr {$xs_y - 0.94}]
+
+    # Both gate pads are lengthened to the Metal2 minimum area, and the via sits 0.01 um off the pad's
+    # centre so that it keeps 0.05 um of Metal2 above and below.
+    foreach sign {1 -1} {
+        rect m2 [expr {$xs_x - 0.115}] [expr {$xs_y + $sign * 0.575}] [expr {$xs_x + 0.115}] [expr {$xs_y + $sign * 1.25}]
+    }
+    set onb_y [expr {$xs_y - 0.73}]
+    iso_m2_to_m4 $xs_x $onb_y
+    iso_hwire m4 0.35 [expr {$xs_x + 0.25}] $onb_y 0.5
+
+    set top_x 36.2
+    set por_y 52.5
+    set on_y 55.45
+    set x_m4 66.6
+    set por_m4 68.0
+    # The right side of each ring is left bare, so that the drain's Metal1 can grow to its minimum area.
+    # The source's Metal1 joins the ring, which is on VDD as well.
+    place sg13_hv_pmos XMPR $top_x $por_y w 0.3 l 50 nf 1 guard 1 grc 0 full_metal 0
+    place sg13_hv_pmos XMXOFF [expr {$top_x - 5.0}] $on_y w 0.3 l 40 nf 1 guard 1 grc 0 full_metal 0
+    foreach y [list $por_y $on_y] half {25.19 20.19} xc [list $top_x [expr {$top_x - 5.0}]] {
+        rect m2 [expr {$vdd_x - 0.15}] [expr {$y - 0.145}] [expr {$xc - $half + 0.1}] [expr {$y + 0.145}]
+        iso_ring_tap [expr {$xc - $half - 0.51}] $y
+        rect m1 [expr {$xc - $half - 0.51}] [expr {$y - 0.105}] [expr {$xc - $half}] [expr {$y + 0.105}]
+        rect m1 [expr {$xc + $half - 0.15}] [expr {$y - 0.105}] [expr {$xc + $half + 0.45}] [expr {$y + 0.105}]
+    }
+
+    # XMXOFF: ON on its gate, X out on Metal4 down to the pair's X bus
+    set on_gate_y [expr {$on_y + 0.37}]
+    iso_via via2 [expr {$top_x - 20.0}] $on_gate_y
+    iso_hwire m3 0 [expr {$top_x - 19.85}] $on_gate_y
+    rect m2 [expr {$top_x - 5.0 + 20.09}] [expr {$on_y - 0.145}] [expr {$x_m4 + 0.15}] [expr {$on_y + 0.145}]
+    iso_pad m2 $x_m4 $on_y 0.15 0.25
+    iso_m2_to_m4 $x_m4 $on_y
+    iso_vwire m4 $x_m4 [expr {$pair_y - 0.25}] [expr {$on_y + 0.25}]
+    iso_pad m3 $x_m4 $pair_y 0.25 0.25
+    iso_via via3 $x_m4 $pair_y
+    iso_pad m4 $x_m4 $pair_y 0.25 0.25
+
+    # XMPR: gate on the well capacitor's VSS plate, drain to POR
+    iso_via via2 $top_x [expr {$por_y + 0.37}]
+    iso_m3_to_m5 $top_x [expr {$por_y + 0.37}]
+    iso_pad m3 $top_x [expr {$por_y + 0.37}] 0.25 0.25
+    rect m2 [expr {$top_x + 25.09}] [expr {$por_y - 0.145}] [expr {$por_m4 + 0.15}] [expr {$por_y + 0.145}]
+    iso_pad m2 $por_m4 $por_y 0.15 0.25
+    iso_m2_to_m4 $por_m4 $por_y
+
+    # WELL BYPASS
+    # XMBY joins VDD to NWELL while POR is low. POR rises through XMPR onto the gate capacitance of XMPC.
+    set by_x [expr {$xm6_x - 0.59}]
+    set by_y 31.3
+    place sg13_hv_pmos XMBY $by_x $by_y w 1 l 0.4 nf 1 guard 1
+    iso_via via2 [expr {$by_x - 0.39}] $by_y
+    iso_vwire m3 [expr {$by_x - 0.39}] [expr {$nwell_y - 0.15}] [expr {$by_y + 0.15}]
+    set by_s [expr {$by_x + 0.39}]
+    iso_via via2 $by_s $by_y
+    iso_pad m3 $by_s $by_y 0.25 0.25
+    iso_via via3 $by_s $by_y
+    iso_ring_tap [expr {$by_x + 0.9}] $by_y m3
+    rect m3 $by_s [expr {$by_y - 0.15}] [expr {$by_x + 1.05}] [expr {$by_y + 0.15}]
+    set vdd_m4 [expr {$by_x + 8.0}]
+    set vss_m4 [expr {$by_x + 8.7}]
+    iso_hwire m4 [expr {$by_s - 0.25}] [expr {$vdd_m4 + 0.15}] $by_y 0.5
+    iso_vwire m4 $vdd_m4 [expr {$by_y - 0.25}] $height
+    iso_via via3 $vdd_m4 [expr {$height - 0.5}]
+    set por_gate_y [expr {$by_y + 0.73}]
+    foreach sign {1 -1} {
+        rect m2 [expr {$by_x - 0.13}] [expr {$by_y + $sign * 0.575}] [expr {$by_x + 0.13}] [expr {$by_y + $sign * 1.25}]
+    }
+    iso_m2_to_m4 $by_x $por_gate_y
+    iso_vwire m4 $por_m4 [expr {$por_gate_y - 0.25}] [expr {$por_y + 0.25}]
+    iso_hwire m4 [expr {$por_m4 - 0.15}] [expr {$by_x + 0.25}] $por_gate_y 0.5
+
+    set pc_x $by_x
+    set pc_y 56.2
+    place sg13_hv_nmos XMPC $pc_x $pc_y w 10 l 6 nf 2 guard 1
+    set pc_gate_y [expr {$pc_y - 5.22}]
+    foreach dx {-3.19 3.19} {
+        iso_via via2 [expr {$pc_x + $dx}] $pc_gate_y
+    }
+    iso_hwire m3 [expr {$por_m4 - 0.25}] [expr {$pc_x + 3.34}] $pc_gate_y
+    iso_via via3 $por_m4 $pc_gate_y
+    iso_pad m4 $por_m4 $pc_gate_y 0.25 0.25
+    foreach dx {-6.38 0 6.38} {
+        iso_via via2 [expr {$pc_x + $dx}] $pc_y
+    }
+    iso_ring_tap [expr {$pc_x + 6.89}] $pc_y m3
+    iso_hwire m3 [expr {$pc_x - 6.53}] [expr {$vss_m4 + 0.25}] $pc_y
+    iso_via via3 $vss_m4 $pc_y
+    iso_pad m4 $vss_m4 $pc_y 0.25 0.25
+    iso_vwire m4 $vss_m4 0.25 [expr {$pc_y + 0.25}]
+    iso_via via3 $vss_m4 0.5
+    iso_pad m4 $vss_m4 0.5 0.25 0.25
 
     # PORTS
     rect m3 0 [expr {$in_y - 0.6}] 1.2 [expr {$in_y + 0.6}]
@@ -393,6 +534,11 @@ proc blatap_iso_draw {} {
     pin FB m3 0.6 $fb_y
     pin OUT m3 [expr {$width - 0.6}] $out_y
     pin IB m3 0.6 $ib_y
+    rect m3 0 [expr {$on_gate_y - 0.6}] 1.2 [expr {$on_gate_y + 0.6}]
+    rect m3 0 [expr {$onb_y - 0.6}] 1.2 [expr {$onb_y + 0.6}]
+    iso_via via3 0.6 $onb_y
+    pin ON m3 0.6 $on_gate_y
+    pin ONB m3 0.6 $onb_y
     pin VDD m3 0.6 [expr {$height - 0.5}]
     pin VSS m3 0.6 0.5
 }
