@@ -19,7 +19,7 @@ source layout/iso.tcl
 
 # ROUTING HELPERS
 # Wires between the cells run on Metal4 (signals, VDD) and Metal5 (VSS), which the cells leave free in the
-# channel between them. One cut per via: the currents are a few tens of uA.
+# channel between them. Signals take one cut per via, and the supplies 2 x 2 arrays.
 proc via3 {x y} {
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -29,6 +29,11 @@ proc via4 {x y} {
     rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     rect m5 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+proc via_array {layer lower upper x y} {
+    rect $lower [expr {$x - 0.355}] [expr {$y - 0.355}] [expr {$x + 0.355}] [expr {$y + 0.355}]
+    rect $layer [expr {$x - 0.305}] [expr {$y - 0.305}] [expr {$x + 0.305}] [expr {$y + 0.305}]
+    rect $upper [expr {$x - 0.355}] [expr {$y - 0.355}] [expr {$x + 0.355}] [expr {$y + 0.355}]
 }
 proc hwire {layer x1 x2 y width} {
     set h [expr {$width / 2.0}]
@@ -113,8 +118,8 @@ lassign [at_isoo VDD] ox oy
 lassign [at_isoe VDD] ex ey
 vwire m4 $vdd_x $cy $ey 2.0
 foreach {x y} [list $cx $cy $ox $oy $ex $ey] {
-    hwire m4 $x $vdd_x $y 0.5
-    via3 $x $y
+    hwire m4 $x $vdd_x $y 0.8
+    via_array via3 m3 m4 $x $y
 }
 
 # VSS ON METAL5
@@ -124,9 +129,9 @@ lassign [at_isoo VSS] ox oy
 lassign [at_isoe VSS] ex ey
 vwire m5 $vss_x $oy $ey 2.0
 foreach {x y} [list $cx $cy $ox $oy $ex $ey] {
-    hwire m5 $x $vss_x $y 0.5
-    via3 $x $y
-    via4 $x $y
+    hwire m5 $x $vss_x $y 0.8
+    via_array via3 m3 m4 $x $y
+    via_array via4 m4 m5 $x $y
 }
 
 # PORTS
