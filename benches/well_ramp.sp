@@ -8,6 +8,9 @@ blatap supply ramp with EN high, forward voltage from each isolation buffer's ta
 * Every pin follows the supply, so that no input sits above VDD. ones = 1 gives code 255.
 .param fast_level = 1
 .param ones = 0
+* Trapezoidal integration stopped at ff_cold on the decoder's first inverter near 0.6 V of supply, so this
+* deck runs with Gear.
+.option method=gear
 VDD vdd 0 pwl(0 0 1u {vdd})
 VFAST sfast 0 pwl(0 0 1u {fast_level*vdd})
 VEN sen 0 pwl(0 0 1u {vdd})
@@ -35,7 +38,6 @@ foreach level 1 0
     end
     reset
     save v(xdut.xcore.xisoe_tail) v(xdut.xcore.xisoe_nwell) v(xdut.xcore.xisoo_tail) v(xdut.xcore.xisoo_nwell)
-    * A 10 ns step limit stopped at ff_cold on the decoder's first inverter near 0.6 V of supply; 5 ns runs.
     tran 2n 8u 0 5n
 
     let even_peak = 1000
