@@ -171,6 +171,46 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   3.3 us, because N1 and CC2 must discharge first, and the disabled current rises by about 0.8 uA. A stronger
   pull-up (1/0.4) drew 126 uA while disabled, and a kick capacitor from ON to N1 left 141 mV of overshoot.
 
+## Isolation buffer: overshoot when EN rises from a long disabled state
+- Seen in the `enable` bench on the extracted core at tt (commit be88ddb): VOUT rose 12.0 LSB past its final level
+  at code 255 in fast mode, and VO rose 0.62 V past its final 0.375 V at code 0. The design review found up to
+  154 mV (33 LSB) at ff_cold, code 255, and 0.72 V on the isolation buffers. The output buffer's own mend (entry
+  above) had been shown at code 128 only, where the isolation buffers' overshoot is over before VOUT peaks.
+- Cause: while disabled, the mirror carries no current and X, the second-stage gate, sits near 0 V. When EN
+  rises, XM7 charges OUT on 9.75 times IB while XM6 is off, and the first stage needs several hundred
+  nanoseconds to lift X to its working point. By then OUT has run far past the tap, and VOUT follows it.
+- Fix: while disabled, a weak PMOS (XMXOFF, 0.3/40, gate on ON) feeds about a microamp into X and an NMOS switch
+  (XMXS, gate on ONB) joins X to the mirror diode, so X parks at the mirror's gate voltage, about 0.78 V. XM6 is
+  then on and holds OUT at 0 V, and after EN rises OUT slews up and settles from below. Both devices need ON and
+  ONB, which blatap_iso and blatap_core now take before VDD. Parking X at VDD instead also removed the overshoot,
+  but X then took 1 us to fall back to its working point. On the extracted core (commit ebc3249) the worst
+  overshoot is 0.002 LSB over the four corners, codes 0, 128 and 255 and both speeds, and the isolation buffers
+  rise at most 7.7 mV past their final level. Settling after EN is 1.01 to 1.50 us in fast mode and 4.65 to
+  6.84 us in low-power mode. The disabled current rises by about 1.6 uA for the two buffers.
+
+## Isolation buffer: pair well lags VDD during a supply ramp
+- Seen in the `well_ramp` bench on the extracted core at tt (commit be88ddb, VDD 0 to 3.3 V in 1 us with EN high):
+  the tail's P+ rose 0.70 V above the pair's well at code 255 (0.41 and 0.45 V at code 0). The design review saw
+  a lag of 1.77 V and 0.49 to 0.53 V of forward voltage with a 2 us ramp, and no P+ substrate tie within 3 um
+  of the well.
+- Cause: the well reaches VDD only through the 300 kOhm, 4 pF filter (1.2 us), while the tail follows VDD. At
+  code 255 the pair carries nothing until VDD passes AE plus its source-gate voltage, so the tail rides at VDD.
+  A clamp with a threshold cannot hold this, and a diode large enough would spoil the filter at 10 MHz.
+- Fix: a PMOS (XMBY, 1/0.4, drain capacitance a few fF) joins VDD to the well while POR is low. POR is the
+  gate of a 120 um2 NMOS capacitor (XMPC) charged from VDD through a 0.3/50 PMOS (XMPR), so it stays low through
+  the ramp and crosses VDD minus a threshold about 2 us after it, longer than the well's own time constant, and
+  sits at VDD in operation. A VSS P+ ring now surrounds the well, strapped to the mirror's ring. The forward
+  voltage is 0.147 to 0.178 V over the four corners on the extracted core (commit 3bc176c).
+
+## Well-ramp bench: time step too small at ff_cold
+- Seen in the `well_ramp` bench at ff_cold with trapezoidal integration: "Timestep too small" at `db0`, the first
+  inverter of D0, 0.167 us into the ramp (VDD about 0.6 V), with a 10 ns and with a 5 ns largest step. A 3 ns
+  and a 2 ns largest step ran through.
+- Cause: not found. It is the node of the decoder entry below, met again while the supply passes the inverters'
+  threshold.
+- Fix: the deck sets Gear integration for itself, which runs through at the four corners and reads within
+  0.3 mV of the runs with a smaller step.
+
 ## Decoder node: time step too small in a disabled power-up
 - Seen in a probe deck before the bias repair (commit 7bf62de circuits): with EN held low, VDD ramped over 10 us
   and a 50 ns largest step, the run stopped with "Timestep too small" at `db0` at 2.2 us at ss_cold.
