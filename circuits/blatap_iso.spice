@@ -25,9 +25,10 @@ XCW2 NWELL VSS cap_cmim w=25.5u l=25.5u
 XCW3 NWELL VSS cap_cmim w=25.5u l=25.5u
 XCW4 NWELL VSS cap_cmim w=25.5u l=25.5u
 
-XMBY NWELL POR VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMBY NWELL POR VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMPR POR VSS VDD VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
 XMPC VSS POR VSS VSS sg13_hv_nmos w=20u l=6u ng=2 as=4.8p ad=2.4p ps=21.92u pd=10.96u
+XMPC2 VSS POR VSS VSS sg13_hv_nmos w=20u l=6u ng=2 as=4.8p ad=2.4p ps=21.92u pd=10.96u
 
 * OUTPUT STAGE
 XM6 OUT X VSS VSS sg13_hv_nmos w=48u l=2u ng=6 as=13.44p ad=13.44p ps=59.36u pd=59.36u   $ wide for gm at low power

@@ -495,10 +495,10 @@ proc blatap_iso_draw {} {
     iso_m2_to_m4 $por_m4 $por_y
 
     # WELL BYPASS
-    # XMBY joins VDD to NWELL while POR is low. POR rises through XMPR onto the gate capacitance of XMPC.
+    # XMBY joins VDD to NWELL while POR is low. POR rises through XMPR onto the gates of XMPC and XMPC2.
     set by_x [expr {$xm6_x - 0.59}]
     set by_y 31.3
-    place sg13_hv_pmos XMBY $by_x $by_y w 1 l 0.4 nf 1 guard 1
+    place sg13_hv_pmos XMBY $by_x $by_y w 2 l 0.4 nf 1 guard 1
     iso_via via2 [expr {$by_x - 0.39}] $by_y
     iso_vwire m3 [expr {$by_x - 0.39}] [expr {$nwell_y - 0.15}] [expr {$by_y + 0.15}]
     set by_s [expr {$by_x + 0.39}]
@@ -512,32 +512,35 @@ proc blatap_iso_draw {} {
     iso_hwire m4 [expr {$by_s - 0.25}] [expr {$vdd_m4 + 0.15}] $by_y 0.5
     iso_vwire m4 $vdd_m4 [expr {$by_y - 0.25}] $height
     iso_via_array via3 $vdd_m4 [expr {$height - 0.5}]
-    set por_gate_y [expr {$by_y + 0.73}]
+    set por_gate_y [expr {$by_y + 1.23}]
     foreach sign {1 -1} {
-        rect m2 [expr {$by_x - 0.13}] [expr {$by_y + $sign * 0.575}] [expr {$by_x + 0.13}] [expr {$by_y + $sign * 1.25}]
+        rect m2 [expr {$by_x - 0.13}] [expr {$by_y + $sign * 1.075}] [expr {$by_x + 0.13}] [expr {$by_y + $sign * 1.75}]
     }
     iso_m2_to_m4 $by_x $por_gate_y
     iso_vwire m4 $por_m4 [expr {$por_gate_y - 0.25}] [expr {$por_y + 0.25}]
     iso_hwire m4 [expr {$por_m4 - 0.15}] [expr {$by_x + 0.25}] $por_gate_y 0.5
 
+    # Two NMOS capacitors stacked above XMBY, each with its VSS bus clear of the bank's drain buses
     set pc_x $by_x
-    set pc_y 56.2
-    place sg13_hv_nmos XMPC $pc_x $pc_y w 10 l 6 nf 2 guard 1
-    set pc_gate_y [expr {$pc_y - 5.22}]
-    foreach dx {-3.19 3.19} {
-        iso_via via2 [expr {$pc_x + $dx}] $pc_gate_y
+    set pc_top 56.2
+    foreach name {XMPC XMPC2} pc_y [list $pc_top 40.5] bus_y [list $pc_top 41.5] {
+        place sg13_hv_nmos $name $pc_x $pc_y w 10 l 6 nf 2 guard 1
+        set pc_gate_y [expr {$pc_y - 5.22}]
+        foreach dx {-3.19 3.19} {
+            iso_via via2 [expr {$pc_x + $dx}] $pc_gate_y
+        }
+        iso_hwire m3 [expr {$por_m4 - 0.25}] [expr {$pc_x + 3.34}] $pc_gate_y
+        iso_via via3 $por_m4 $pc_gate_y
+        iso_pad m4 $por_m4 $pc_gate_y 0.25 0.25
+        foreach dx {-6.38 0 6.38} {
+            iso_via via2 [expr {$pc_x + $dx}] $bus_y
+        }
+        iso_ring_tap [expr {$pc_x + 6.89}] $bus_y m3
+        iso_hwire m3 [expr {$pc_x - 6.53}] [expr {$vss_m4 + 0.25}] $bus_y
+        iso_via via3 $vss_m4 $bus_y
+        iso_pad m4 $vss_m4 $bus_y 0.25 0.25
     }
-    iso_hwire m3 [expr {$por_m4 - 0.25}] [expr {$pc_x + 3.34}] $pc_gate_y
-    iso_via via3 $por_m4 $pc_gate_y
-    iso_pad m4 $por_m4 $pc_gate_y 0.25 0.25
-    foreach dx {-6.38 0 6.38} {
-        iso_via via2 [expr {$pc_x + $dx}] $pc_y
-    }
-    iso_ring_tap [expr {$pc_x + 6.89}] $pc_y m3
-    iso_hwire m3 [expr {$pc_x - 6.53}] [expr {$vss_m4 + 0.25}] $pc_y
-    iso_via via3 $vss_m4 $pc_y
-    iso_pad m4 $vss_m4 $pc_y 0.25 0.25
-    iso_vwire m4 $vss_m4 0.25 [expr {$pc_y + 0.25}]
+    iso_vwire m4 $vss_m4 0.25 [expr {$pc_top + 0.25}]
     iso_via_array via3 $vss_m4 0.5
 
     # PORTS

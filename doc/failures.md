@@ -186,7 +186,7 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   but X then took 1 us to fall back to its working point. On the extracted core (commit ebc3249) the worst
   overshoot is 0.002 LSB over the four corners, codes 0, 128 and 255 and both speeds, and the isolation buffers
   rise at most 7.7 mV past their final level. Settling after EN is 1.01 to 1.50 us in fast mode and 4.65 to
-  6.84 us in low-power mode. The disabled current rises by about 1.6 uA for the two buffers.
+  6.84 us in low-power mode. The disabled current at tt rises from 0.75 to 2.24 uA (`disabled` bench).
 
 ## Isolation buffer: pair well lags VDD during a supply ramp
 - Seen in the `well_ramp` bench on the extracted core at tt (commit be88ddb, VDD 0 to 3.3 V in 1 us with EN high):
