@@ -180,10 +180,12 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   rises, XM7 charges OUT on 9.75 times IB while XM6 is off, and the first stage needs several hundred
   nanoseconds to lift X to its working point. By then OUT has run far past the tap, and VOUT follows it.
 - Fix: while disabled, a weak PMOS (XMXOFF, 0.3/40, gate on ON) feeds about a microamp into X and an NMOS switch
-  (XMXS, gate on ONB) joins X to the mirror diode, so X parks at the mirror's gate voltage, about 0.78 V. XM6 is
+  (XMXS, gate on ONB) joins X to the mirror diode, so X parks at the mirror's gate voltage (0.78 V at tt on the
+  schematic). XM6 is
   then on and holds OUT at 0 V, and after EN rises OUT slews up and settles from below. Both devices need ON and
   ONB, which blatap_iso and blatap_core now take before VDD. Parking X at VDD instead also removed the overshoot,
-  but X then took 1 us to fall back to its working point. On the extracted core (commit ebc3249) the worst
+  but X then took 1 us to fall back to its working point. On the extracted core (commits ebc3249 and edc53d9, the
+  same figures) the worst
   overshoot is 0.002 LSB over the four corners, codes 0, 128 and 255 and both speeds, and the isolation buffers
   rise at most 7.7 mV past their final level. Settling after EN is 1.01 to 1.50 us in fast mode and 4.65 to
   6.84 us in low-power mode. The disabled current at tt rises from 0.75 to 2.24 uA (`disabled` bench).
@@ -196,11 +198,16 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
 - Cause: the well reaches VDD only through the 300 kOhm, 4 pF filter (1.2 us), while the tail follows VDD. At
   code 255 the pair carries nothing until VDD passes AE plus its source-gate voltage, so the tail rides at VDD.
   A clamp with a threshold cannot hold this, and a diode large enough would spoil the filter at 10 MHz.
-- Fix: a PMOS (XMBY, 1/0.4, drain capacitance a few fF) joins VDD to the well while POR is low. POR is the
-  gate of a 120 um2 NMOS capacitor (XMPC) charged from VDD through a 0.3/50 PMOS (XMPR), so it stays low through
-  the ramp and crosses VDD minus a threshold about 2 us after it, longer than the well's own time constant, and
-  sits at VDD in operation. A VSS P+ ring now surrounds the well, strapped to the mirror's ring. The forward
-  voltage is 0.147 to 0.178 V over the four corners on the extracted core (commit 3bc176c).
+- Fix: a PMOS (XMBY, 2/0.4, a few fF of drain on the well) joins VDD to the well while POR is low. POR is the
+  gate of two NMOS capacitors (XMPC and XMPC2, 240 um2 together) charged from VDD through a 0.3/50 PMOS (XMPR).
+  It stays low through the ramp and comes within 0.7 V of VDD 3.1 us after a 1 us ramp ends at ff_cold, the
+  fastest corner, against the well's own 1.2 us, and it sits at VDD in operation. A VSS P+ ring now surrounds
+  the well, strapped to the mirror's ring. A first cut with XMBY at 1/0.4 and one capacitor held the 1 us ramp
+  (0.147 to 0.178 V, commit 3bc176c), but scratch copies of the bench with slower ramps, which were not kept, reached 0.29 V at tt with a 3 us ramp,
+  because the bypass was still weak at about 1.1 V of supply when the tail turned on. With the 2 um bypass the
+  same copies give 0.10 to 0.18 V for ramps of 2, 3, 5 and 10 us at tt and ss_cold, code 255.
+  In the `well_ramp` bench on the extracted core (commit edc53d9) the forward voltage is 0.141 (ff_cold) to
+  0.171 V (ss_cold) over the four corners, codes 0 and 255 and both speeds.
 
 ## Well-ramp bench: time step too small at ff_cold
 - Seen in the `well_ramp` bench at ff_cold with trapezoidal integration: "Timestep too small" at `db0`, the first
