@@ -10,8 +10,9 @@ XMT TAIL IB VDD VDD sg13_hv_pmos w=17.5u l=4u ng=7 as=4.8p ad=4.8p ps=23.84u pd=
 * 0.3 V input while the mirror gates sit at about 1 V.
 XM1 MIR FB TAIL NWELL sg13_hv_pmos w=50u l=5u ng=4 as=15p ad=15p ps=64.9u pd=64.9u         $ 250 um2 for offset
 XM2 X IN TAIL NWELL sg13_hv_pmos w=50u l=5u ng=4 as=15p ad=15p ps=64.9u pd=64.9u
-XMD1 MIR NWELL NWELL NWELL sg13_hv_pmos w=12.5u l=5u ng=1 as=3.75p ad=3.75p ps=13.1u pd=13.1u  $ dummy finger
-XMD2 MIR NWELL NWELL NWELL sg13_hv_pmos w=12.5u l=5u ng=1 as=3.75p ad=3.75p ps=13.1u pd=13.1u  $ dummy finger
+* Dummy fingers at both ends of the pair, off, sharing XM1's end drains and tied to the filtered well
+XMD1 MIR NWELL NWELL NWELL sg13_hv_pmos w=12.5u l=5u ng=1 as=3.75p ad=3.75p ps=13.1u pd=13.1u
+XMD2 MIR NWELL NWELL NWELL sg13_hv_pmos w=12.5u l=5u ng=1 as=3.75p ad=3.75p ps=13.1u pd=13.1u
 XM3 MIR MIR VSS VSS sg13_hv_nmos w=4u l=20u ng=2 as=1.44p ad=1.44p ps=7.44u pd=7.44u      $ long, strongly inverted for low gm
 XM4 X MIR VSS VSS sg13_hv_nmos w=4u l=20u ng=2 as=1.44p ad=1.44p ps=7.44u pd=7.44u
 
@@ -25,15 +26,23 @@ XCW2 NWELL VSS cap_cmim w=25.5u l=25.5u
 XCW3 NWELL VSS cap_cmim w=25.5u l=25.5u
 XCW4 NWELL VSS cap_cmim w=25.5u l=25.5u
 
-XMBY NWELL POR VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMPR POR VSS VDD VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+* WELL BYPASS AT POWER-UP
+* During a supply ramp the filter leaves the well up to 0.7 V below the tail. XMBY shorts the filter resistor
+* until POR, charged through XMPR, comes within a threshold of VDD, about 3 us after a fast ramp, longer than
+* the filter's 1.2 us. In operation POR sits at VDD and XMBY is off.
+XMBY NWELL POR VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ a few fF on the well
+XMPR POR VSS VDD VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u  $ several MOhm
 XMPC VSS POR VSS VSS sg13_hv_nmos w=20u l=6u ng=2 as=4.8p ad=2.4p ps=21.92u pd=10.96u
 XMPC2 VSS POR VSS VSS sg13_hv_nmos w=20u l=6u ng=2 as=4.8p ad=2.4p ps=21.92u pd=10.96u
 
 * OUTPUT STAGE
 XM6 OUT X VSS VSS sg13_hv_nmos w=48u l=2u ng=6 as=13.44p ad=13.44p ps=59.36u pd=59.36u   $ wide for gm at low power
 XM7 OUT IB VDD VDD sg13_hv_pmos w=97.5u l=4u ng=39 as=24p ad=24p ps=119.2u pd=119.2u      $ 9.75 x IB, 3.9 uA at low power
-XMXOFF X ON VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+
+* PARKING WHILE DISABLED
+* With X parked at the mirror's gate voltage, XM6 holds OUT low and the output rises from below once EN is
+* high. Left near 0 V, X let XM7 drive OUT up to 0.6 V past its tap before the first stage caught it.
+XMXOFF X ON VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u   $ about 1 uA while disabled
 XMXS X ONB MIR VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * COMPENSATION

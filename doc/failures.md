@@ -181,14 +181,13 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   nanoseconds to lift X to its working point. By then OUT has run far past the tap, and VOUT follows it.
 - Fix: while disabled, a weak PMOS (XMXOFF, 0.3/40, gate on ON) feeds about a microamp into X and an NMOS switch
   (XMXS, gate on ONB) joins X to the mirror diode, so X parks at the mirror's gate voltage (0.78 V at tt on the
-  schematic). XM6 is
-  then on and holds OUT at 0 V, and after EN rises OUT slews up and settles from below. Both devices need ON and
-  ONB, which blatap_iso and blatap_core now take before VDD. Parking X at VDD instead also removed the overshoot,
-  but X then took 1 us to fall back to its working point. On the extracted core (commits ebc3249 and edc53d9, the
-  same figures) the worst
-  overshoot is 0.002 LSB over the four corners, codes 0, 128 and 255 and both speeds, and the isolation buffers
-  rise at most 7.7 mV past their final level. Settling after EN is 1.01 to 1.50 us in fast mode and 4.65 to
-  6.84 us in low-power mode. The disabled current at tt rises from 0.75 to 2.24 uA (`disabled` bench).
+  schematic). XM6 is then on and holds OUT at 0 V, and after EN rises OUT slews up and settles from below. Both
+  devices need ON and ONB, which blatap_iso and blatap_core now take before VDD. Parking X at VDD instead also
+  removed the overshoot, but X then took 1 us to fall back to its working point. On the extracted core (commits
+  ebc3249 and edc53d9, the same figures) the worst overshoot is 0.002 LSB over the four corners, codes 0, 128 and
+  255 and both speeds, and the isolation buffers rise at most 7.7 mV past their final level. Settling after EN is
+  1.01 to 1.50 us in fast mode and 4.65 to 6.84 us in low-power mode. The disabled current at tt rises from 0.75
+  to 2.24 uA (`disabled` bench).
 
 ## Isolation buffer: pair well lags VDD during a supply ramp
 - Seen in the `well_ramp` bench on the extracted core at tt (commit be88ddb, VDD 0 to 3.3 V in 1 us with EN high):
