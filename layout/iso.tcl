@@ -1,5 +1,5 @@
 # WIRING HELPERS
-# Every via is one 0.2 um contact area (one cut).
+# Signal vias are one 0.2 um contact area (one cut)
 proc iso_via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
