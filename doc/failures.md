@@ -209,11 +209,18 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   string. A transient of the whole DAC at tt (schematic) showed T9 falling 73 mV and T8 43 mV within 1.4 ns, and
   both recovering over about 50 ns. The shared tap sits next to the new one, so it follows. The old even tree's
   path change had moved T8 the other way and hid part of it.
-- Fix: capacitors from each tree's output to its select lines, one 15 fF unit for every step of the tap index
-  that a line makes (K1, K2, K3 with 1, 2, 4 units to AO; E0, E1, E2, E3 with 1, 2, 4, 1 units to AE), so the
-  lines supply the charge as they switch. At commit 06ddc85 (extracted, tt, fast) buffer E moves 3.4 and 3.0 LSB
-  at 127 to 128 and back, and VOUT 0.51 and 1.28 LSB, settling in 118 and 145 ns. Part of the down-step figure is
-  the new fine tap moving the wrong way while the other buffer covers 150 mV, which no change of the trees removes.
+- Fix: capacitors from each tree's output to its select lines, one unit for every step of the tap index that a
+  line makes (K1, K2, K3 with 1, 2, 4 units to AO; E0, E1, E2, E3 with 1, 2, 4, 1 units to AE), so the lines
+  supply the charge as they switch. A rising output takes more charge than a falling one, because the pair's
+  tail follows the lower input, so one unit cannot cancel both. Units of 15, 18 and 21 fF were run on the
+  schematic at 31 and 127 at the four corners, with the worst excursion 1.37, 1.09 and 0.98 LSB. With 21 fF
+  drawn (commit 4702516, extracted, fast) the excursion at 127 to 128 and back is 0.32 and 0.86 LSB at tt, 0.41
+  and 1.11 at ss_cold, 0.22 and 0.72 at ss_hot and 0.56 and 1.02 at ff_cold, against 2.66 and 2.51, 3.90 and
+  3.51, 1.67 and 2.10, 3.56 and 2.52 before. Part of each down-step figure is the new fine tap moving the wrong
+  way while the other buffer covers 150 mV, which no change of the trees removes.
+- Cost: the capacitors of the lines that are high couple VDD into AO and AE. Supply rejection at 1 MHz fell from
+  35.3 to 36.1 dB to 28.3 to 30.2 dB over the four corners (with 15 fF units, commit 06ddc85), against the 20 dB
+  limit, and the disturbance at code 128 read 0.67 LSB at ss_cold (0.79 LSB in the last CI run).
 
 ## Decoder: fine-code XOR pulses at every segment boundary
 - Seen in the transient of the `decoder` bench (every boundary up and back, 1 ns edges) on the decoder of commit
