@@ -196,7 +196,7 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
 
 ## Coarse trees: glitch at every shared tap
 - Seen in the `carry` bench (one-code steps across the boundaries 15, 31, 127 and 239, fast mode, tt, extracted
-  core) on the design of commit 02224bb: at 127 to 128 buffer E, which holds the shared tap T8 on both codes,
+  core), run on a copy of commit 02224bb with the bench added: at 127 to 128 buffer E, which holds the shared tap T8 on both codes,
   moved 7.9 LSB, VOUT left the band between the two codes' levels by 2.66 LSB and took 180 ns to come within
   0.5 LSB. At ss_cold the excursion was 3.90 LSB, at ss_hot 1.67 LSB.
 - First reading: the even tree decoded a leaf pair by k0 under an 8:1 tree by k3..k1, so it reached T8 through a
@@ -206,8 +206,8 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   main cause.
 - Cause: at the same boundary the other tree moves by two taps (150 mV, T7 to T9 in the odd tree). Its output
   carries the isolation buffer's input pair (250 um2 of gate), whose charge comes from the new tap through the
-  string. A transient of the whole DAC at tt (schematic) showed T9 falling 73 mV and T8 43 mV within 1.4 ns, and
-  both recovering over about 50 ns. The shared tap sits next to the new one, so it follows. The old even tree's
+  string. A scratch transient of the whole DAC at tt (schematic, the decoder of commit ab7df6b; the deck was not
+  kept) showed T9 falling 73 mV and T8 43 mV within 1.4 ns, and both recovering over about 50 ns. The shared tap sits next to the new one, so it follows. The old even tree's
   path change had moved T8 the other way and hid part of it.
 - Fix: capacitors from each tree's output to its select lines, one unit for every step of the tap index that a
   line makes (K1, K2, K3 with 1, 2, 4 units to AO; E0, E1, E2, E3 with 1, 2, 4, 1 units to AE), so the lines
