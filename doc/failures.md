@@ -218,9 +218,11 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   and 1.11 at ss_cold, 0.22 and 0.72 at ss_hot and 0.56 and 1.02 at ff_cold, against 2.66 and 2.51, 3.90 and
   3.51, 1.67 and 2.10, 3.56 and 2.52 before. Part of each down-step figure is the new fine tap moving the wrong
   way while the other buffer covers 150 mV, which no change of the trees removes.
-- Cost: the capacitors of the lines that are high couple VDD into AO and AE. Supply rejection at 1 MHz fell from
-  35.3 to 36.1 dB to 28.3 to 30.2 dB over the four corners (with 15 fF units, commit 06ddc85), against the 20 dB
-  limit, and the disturbance at code 128 read 0.67 LSB at ss_cold (0.79 LSB in the last CI run).
+- Cost: the capacitors of the lines that are high couple VDD into AO and AE. At commit 4702516 (extracted) supply
+  rejection at 1 MHz reads 26.3 to 28.5 dB over the four corners, against 35.3 to 36.1 dB before and the 20 dB
+  limit, and 53.1 to 56.6 dB at 10 kHz (54.9 to 58.1 dB before, limit 45 dB). The disturbance at code 128 reads
+  0.70 LSB at ss_cold (0.79 LSB in the last CI run). In low-power mode a one-code up-step across a boundary now
+  overshoots by up to 0.57 LSB at tt (0.56 LSB before, at 239), and takes up to 790 ns to settle within 0.5 LSB.
 
 ## Decoder: fine-code XOR pulses at every segment boundary
 - Seen in the transient of the `decoder` bench (every boundary up and back, 1 ns edges) on the decoder of commit
