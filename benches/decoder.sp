@@ -1,7 +1,6 @@
 blatap decoder select lines at every code, and their glitches at every segment boundary
 * The code is one source. Each pin follows its bit through 500 Ohm and 1 pF, which gives edges of about 1 ns.
 * In the transient the code steps up and back across each of the 15 segment boundaries, 20 ns a step.
-.param hold = 20n
 VCODE word 0 dc 0 pwl(0 15 20n 15 20.001n 16 40n 16 40.001n 15 60n 15 60.001n 31 80n 31 80.001n 32 100n 32 100.001n 31 120n 31 120.001n 47 140n 47 140.001n 48 160n 48 160.001n 47 180n 47 180.001n 63 200n 63 200.001n 64 220n 64 220.001n 63 240n 63 240.001n 79 260n 79 260.001n 80 280n 80 280.001n 79 300n 79 300.001n 95 320n 95 320.001n 96 340n 96 340.001n 95 360n 95 360.001n 111 380n 111 380.001n 112 400n 112 400.001n 111 420n 111 420.001n 127 440n 127 440.001n 128 460n 128 460.001n 127 480n 127 480.001n 143 500n 143 500.001n 144 520n 144 520.001n 143 540n 143 540.001n 159 560n 159 560.001n 160 580n 160 580.001n 159 600n 159 600.001n 175 620n 175 620.001n 176 640n 176 640.001n 175 660n 175 660.001n 191 680n 191 680.001n 192 700n 192 700.001n 191 720n 191 720.001n 207 740n 207 740.001n 208 760n 208 760.001n 207 780n 207 780.001n 223 800n 223 800.001n 224 820n 224 820.001n 223 840n 223 840.001n 239 860n 239 860.001n 240 880n 240 880.001n 239)
 BD0 sd0 0 v = {vdd}*(floor((v(word)+0.5)/1) - 2*floor((v(word)+0.5)/2))
 BD1 sd1 0 v = {vdd}*(floor((v(word)+0.5)/2) - 2*floor((v(word)+0.5)/4))
