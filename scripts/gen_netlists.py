@@ -253,9 +253,10 @@ def decoder():
     lines += mux("M1", "S3T", "S3B", "S1T", "S3T", "M1")
 
     lines += ["", "* E LINE FILTERS",
-              "* The XOR terms e0 and e1 must flip where both inputs move, and their skew can leave a pulse of a few",
-              "* hundred ps. A slow first inverter swallows pulses shorter than about 1 ns before the drivers, on all",
-              "* four lines, so that they keep their relative timing."]
+              "* At every even boundary e0 = k1 xor k0, c1 = k1 k0 and e1 = k2 xor c1 must hold while their inputs",
+              "* move, which no ordering makes clean, and their skew leaves pulses of a few hundred ps. A slow first",
+              "* inverter swallows pulses shorter than about 1 ns before the drivers, on all four lines, so that they",
+              "* keep their relative timing."]
     for name, raw in (("E0", "M0"), ("E1", "M1"), ("E2", "S2"), ("E3", "S3T")):
         lines += filtered(name, raw, name, f"{name}B")
 
