@@ -222,7 +222,8 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   rejection at 1 MHz reads 26.3 to 28.5 dB over the four corners, against 35.3 to 36.1 dB before and the 20 dB
   limit, and 53.1 to 56.6 dB at 10 kHz (54.9 to 58.1 dB before, limit 45 dB). The disturbance at code 128 reads
   0.70 LSB at ss_cold (0.79 LSB in the last CI run). In low-power mode a one-code up-step across a boundary now
-  overshoots by up to 0.57 LSB at tt (0.56 LSB before, at 239), and takes up to 790 ns to settle within 0.5 LSB.
+  overshoots by up to 0.57 LSB at tt and 0.60 LSB at ss_hot (before, only the step at 239 did, by 0.56 and
+  0.60 LSB), and then takes up to 790 ns and 1.07 us to settle within 0.5 LSB.
 
 ## Decoder: fine-code XOR pulses at every segment boundary
 - Seen in the transient of the `decoder` bench (every boundary up and back, 1 ns edges) on the decoder of commit
