@@ -3,27 +3,43 @@ blatap output disturbance from a 50 mV 10 MHz square wave on VDD
 .include $ROOT/circuits/blatap_coarse.spice
 .include $ROOT/circuits/blatap.spice
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/code_pins.inc
 
-* code 128, fast mode; the square wave starts at 5 us
+* fast mode; the square wave starts at 5 us
 VDD vdd 0 pulse({vdd} {vdd+0.05} 5u 1n 1n 49n 100n)
 VEN sen 0 {vdd}
 VFAST sfast 0 {vdd}
-VD0 sd0 0 0
-VD1 sd1 0 0
-VD2 sd2 0 0
-VD3 sd3 0 0
-VD4 sd4 0 0
-VD5 sd5 0 0
-VD6 sd6 0 0
-VD7 sd7 0 {vdd}
 
 .control
+* Vectors made before the first analysis live in the constant plot and outlive every later run.
+let lsb = 4.6875m
+let code = 0
+let case = 0
+let worst = 0
+let peak_lsb = 1000
+
+* CODES
+* The specification names no code, so the bottom, the mid-scale and the top code are all taken.
+compose codes values 0 128 255
 save v(vout)
-tran 0.5n 10u
-meas tran quiet avg v(vout) from=4u to=5u
-let moved = abs(v(vout) - quiet)
-meas tran peak max moved from=5u to=10u
-let peak_lsb = peak/0.0046875
+while case < 3
+  let code = codes[case]
+  alter vcode dc = $&code
+  tran 0.5n 10u
+  let quiet = 1000
+  let peak = 1000
+  meas tran quiet avg v(vout) from=4u to=5u
+  let moved = abs(v(vout) - quiet)
+  meas tran peak max moved from=5u to=10u
+  let code_peak = peak/lsb
+  echo "peak_lsb_code$&code = $&code_peak"
+  if code_peak > worst
+    let worst = code_peak
+  end
+  let case = case + 1
+end
+
+let peak_lsb = worst
 echo "peak_lsb = $&peak_lsb"
 .endc
 .end
