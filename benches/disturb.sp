@@ -5,8 +5,8 @@ blatap output disturbance from a 50 mV 10 MHz square wave on VDD
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code_pins.inc
 
-* fast mode; the square wave starts at 5 us
-VDD vdd 0 pulse({vdd} {vdd+0.05} 5u 1n 1n 49n 100n)
+* fast mode; the square wave starts at 2 us
+VDD vdd 0 pulse({vdd} {vdd+0.05} 2u 1n 1n 49n 100n)
 VEN sen 0 {vdd}
 VFAST sfast 0 {vdd}
 
@@ -25,12 +25,12 @@ save v(vout)
 while case < 3
   let code = codes[case]
   alter vcode dc = $&code
-  tran 0.5n 10u
+  tran 0.5n 7u
   let quiet = 1000
   let peak = 1000
-  meas tran quiet avg v(vout) from=4u to=5u
+  meas tran quiet avg v(vout) from=1.5u to=2u
   let moved = abs(v(vout) - quiet)
-  meas tran peak max moved from=5u to=10u
+  meas tran peak max moved from=2u to=7u
   let code_peak = peak/lsb
   echo "peak_lsb_code$&code = $&code_peak"
   if code_peak > worst
