@@ -8,6 +8,10 @@ PMOS_W, PMOS_L = 2.0, 0.40
 DIFFUSION = 0.48
 NODE_LOAD_F = 3
 OUT_LOAD_F = 10
+FINE_W = 2.0           # the fine bits and k0 at the XOR
+WEAK_L = 2.0           # the slow edge of an ordered input
+FILTER_L = 4.0         # the E lines' pulse filter
+KICK_SIDES = {1: 3.11, 2: 4.42, 4: 6.27}   # cap_cmim sides for 15, 30 and 60 fF (1.5 fF/um2, 0.04 fF/um)
 
 
 def junction(width):
@@ -32,6 +36,12 @@ class Tree:
         self.comment = comment
         self.gate_note = gate_note
         self.wire_loads = wire_loads
+        self.kicks = []
+
+    def kick(self, output, weights):
+        """Capacitors from the tree's output to its select lines, weighted as the lines' steps of the tap index."""
+        for line, weight in weights:
+            self.kicks.append((output, line, weight))
 
     def gate(self, a, b, on, off):
         """Transmission gate between a and b, closed when on is high and off is low."""
@@ -77,6 +87,15 @@ class Tree:
                f"* SWITCHES",
                f"* nmos w {NMOS_W}u l {NMOS_L}u and pmos w {PMOS_W}u l {PMOS_L}u: {self.gate_note}"]
         out += self.lines
+        if self.kicks:
+            out += ["", "* CHARGE COMPENSATION",
+                    "* When the output moves by two taps (150 mV), the buffer's input pair takes its charge from the",
+                    "* string, and the string pulls the shared tap that the other buffer holds. Each capacitor carries",
+                    "* one 15 fF unit for every step of the index that its line makes, so the lines supply that charge",
+                    "* as they switch."]
+            for output, line, weight in self.kicks:
+                side = KICK_SIDES[weight]
+                out.append(f"XC{line} {output} {line} cap_cmim w={side}u l={side}u")
         if self.wire_loads:
             out += ["", "* WIRE LOAD", "* estimated wire load, tree nodes and output run"]
             for i, node in enumerate(self.loads):
@@ -95,15 +114,18 @@ def odd_tree():
     tree = Tree("blatap_ctree_odd", taps + select_ports(["K1", "K2", "K3"]) + ["AO", "VDD", "VSS"],
                 "odd coarse taps T(2j+1), j = k3 k2 k1, to the buffer O", GATE_SWEPT, wire_loads=False)
     tree.tree(taps, ["K1", "K2", "K3"], "AO")
+    tree.kick("AO", [("K1", 1), ("K2", 2), ("K3", 4)])
     return tree
 
 
 def even_tree():
     taps = [f"T{2 * j}" for j in range(9)]
-    tree = Tree("blatap_ctree_even", taps + select_ports(["K0", "K1", "K2", "K3"]) + ["AE", "VDD", "VSS"],
-                "even coarse taps, leaf T(2j) or T(2j+2) by k0, then j = k3 k2 k1, to the buffer E", GATE_SWEPT,
-                wire_loads=False)
-    tree.tree(tree.shifted_leaves(taps), ["K1", "K2", "K3"], "AE")
+    tree = Tree("blatap_ctree_even", taps + select_ports(["E0", "E1", "E2", "E3"]) + ["AE", "VDD", "VSS"],
+                "even coarse taps T(2e), 8:1 by min(e, 7) over T0..T14, then T16 when e3 is high, to the buffer E",
+                GATE_SWEPT, wire_loads=False)
+    tree.tree(taps[:8], ["E0", "E1", "E2"], "N2_0")
+    tree.mux("N2_0", "T16", "E3", "AE")
+    tree.kick("AE", [("E0", 1), ("E1", 2), ("E2", 4), ("E3", 1)])
     return tree
 
 
@@ -116,8 +138,8 @@ def fine_tree():
     return tree
 
 
-def mos(name, kind, d, g, s, width):
-    length = NMOS_L if kind == "n" else PMOS_L
+def mos(name, kind, d, g, s, width, length=None):
+    length = length or (NMOS_L if kind == "n" else PMOS_L)
     bulk = "VSS" if kind == "n" else "VDD"
     return f"{name} {d} {g} {s} {bulk} sg13_hv_{kind}mos w={width}u l={length}u ng=1 {junction(width)}"
 
@@ -126,35 +148,115 @@ def inverter(name, a, y, width=1.0):
     return [mos(f"XMN{name}", "n", y, a, "VSS", width), mos(f"XMP{name}", "p", y, a, "VDD", 2 * width)]
 
 
+def skewed(name, a, y, slow):
+    """Inverter whose falling (slow = "n") or rising (slow = "p") output edge is slowed by a long device."""
+    nmos = (0.5, WEAK_L) if slow == "n" else (1.0, None)
+    pmos = (1.0, WEAK_L) if slow == "p" else (2.0, None)
+    return [mos(f"XMN{name}", "n", y, a, "VSS", *nmos), mos(f"XMP{name}", "p", y, a, "VDD", *pmos)]
+
+
+def pass_gate(name, a, y, width=1.0):
+    """Transmission gate held on, so that y follows a one inverter's delay later."""
+    return [mos(f"XMN{name}", "n", y, "VDD", a, width), mos(f"XMP{name}", "p", y, "VSS", a, 2 * width)]
+
+
+def mux(name, select, select_b, low, high, y, width=1.0):
+    """y = low while select is low, high while it is high; every node is driven at every code."""
+    return [mos(f"XMN{name}a", "n", y, select_b, low, width),
+            mos(f"XMP{name}a", "p", y, select, low, 2 * width),
+            mos(f"XMN{name}b", "n", y, select, high, width),
+            mos(f"XMP{name}b", "p", y, select_b, high, 2 * width)]
+
+
 def xor(name, a, ab, b, bb, y, width=2.0):
     """y = a xor b as a transmission-gate mux: a passes while b is low, ab while b is high."""
-    return [mos(f"XMN{name}a", "n", y, bb, a, width),
-            mos(f"XMP{name}a", "p", y, b, a, 2 * width),
-            mos(f"XMN{name}b", "n", y, b, ab, width),
-            mos(f"XMP{name}b", "p", y, bb, ab, 2 * width)]
+    return mux(name, b, bb, a, ab, y, width)
+
+
+def filtered(name, raw, true, complement):
+    """Both phases of raw behind a slow inverter, which swallows pulses shorter than about 1 ns."""
+    lines = [mos(f"XMN{name}f", "n", f"{name}F", raw, "VSS", 0.5, FILTER_L),
+             mos(f"XMP{name}f", "p", f"{name}F", raw, "VDD", 1.0, FILTER_L)]
+    return lines + inverter(f"{name}a", f"{name}F", true, 2.0) + inverter(f"{name}b", true, complement, 2.0)
+
+
+def pair(name, a, y, yb, width=1.0):
+    """Both phases of a, one inverter apart: yb = not a, y = not yb."""
+    return inverter(f"{name}a", a, yb, width) + inverter(f"{name}b", yb, y, width)
 
 
 def decoder():
     bits = [f"D{i}" for i in range(8)]
-    outputs = select_ports(["K0", "K1", "K2", "K3"]) + select_ports(["G0", "G1", "G2", "G3"])
-    outputs += ["FS", "FSB", "ON", "ONB"]
-    lines = [f"* generated by scripts/gen_netlists.py; edit the script, not this file",
-             "* input buffers with both phases, XOR of the fine code with k0",
+    outputs = select_ports(["K0", "K1", "K2", "K3"]) + select_ports(["E0", "E1", "E2", "E3"])
+    outputs += select_ports(["G0", "G1", "G2", "G3"]) + ["FS", "FSB", "ON", "ONB"]
+    lines = ["* generated by scripts/gen_netlists.py; edit the script, not this file",
+             "* input buffers with both phases, the even-tap index e = floor(k/2) + k0, XOR of the fine code with k0",
              f".subckt blatap_dec {' '.join(bits + ['FAST', 'EN'] + outputs)} VDD VSS", ""]
-    phases = {f"D{i}": (f"DT{i}", f"DB{i}") for i in range(4)}
-    phases.update({f"D{4 + i}": (f"K{i}", f"K{i}B") for i in range(4)})
+
+    # select lines of the odd tree and the fine tree's leaf, speed and enable
+    lines += ["* INPUT BUFFERS", "* second inverter is 2x: K0 drives the fine tree's 32 leaf gates"]
+    phases = {f"D{4 + i}": (f"K{i}", f"K{i}B") for i in range(4)}
     phases.update({"FAST": ("FS", "FSB"), "EN": ("ON", "ONB")})
-    lines += ["* INPUT BUFFERS", "* second inverter is 2x: it drives up to 48 tree gates (k0)"]
     for pin, (true, complement) in phases.items():
         lines += inverter(f"{pin}a", pin, complement)
         lines += inverter(f"{pin}b", complement, true, 2.0)
+
     lines += ["", "* FINE CODE XOR", "* g = f xor k0, so odd segments count down the fine string",
-              "* A mux of both phases leaves no node floating. The static AOI22 it replaces had stack nodes",
+              "* At a segment change f and k0 flip together and g must hold. The XOR takes its own copy of k0,",
+              "* built as the fine bits are, so that its select and data move within a few tens of ps; the loaded K0",
+              "* line lags by about 0.5 ns. Each complement passes a gate held on, which matches the true phase's",
+              "* inverter.",
+              "* A mux of both phases leaves no node floating. The static AOI22 it replaced had stack nodes",
               "* that float with both devices off, and DC sweeps at -40 C needed gmin stepping at most codes."]
+    fine = {i: (f"DT{i}", f"DB{i}") for i in range(4)}
+    fine[4] = ("XK0", "XK0B")
+    for i, (true, complement) in fine.items():
+        lines += inverter(f"F{i}a", f"D{i}", f"DN{i}")
+        lines += inverter(f"F{i}b", f"DN{i}", true, FINE_W)
+        lines += pass_gate(f"F{i}c", f"DN{i}", complement, FINE_W)
+    lines += ["* Where f and k0 flip together, the XOR's output passes through the other value whatever the order of",
+              "* its inputs (a pulse of about 2 V at tt), so each output goes through the same filter as the E lines."]
     for i in range(4):
-        true, complement = phases[f"D{i}"]
-        lines += xor(f"X{i}", true, complement, "K0", "K0B", f"G{i}")
-        lines += inverter(f"G{i}", f"G{i}", f"G{i}B", 2.0)
+        lines += xor(f"X{i}", f"DT{i}", f"DB{i}", "XK0", "XK0B", f"GX{i}")
+        lines += filtered(f"G{i}", f"GX{i}", f"G{i}", f"G{i}B")
+
+    lines += ["", "* EVEN-TAP INDEX",
+              "* e = j + k0 with j = k3 k2 k1, carries c1 = k1 k0 and c2 = k2 k1 k0. The 8:1 part of the even tree",
+              "* takes min(e, 7), so E2 = k3 + c2, and E3 = k3 c2 picks T16. Every gate is a mux, as in the XOR."]
+    for i in range(4):
+        lines += inverter(f"I{i}a", f"D{4 + i}", f"IB{i}")
+        lines += inverter(f"I{i}b", f"IB{i}", f"IT{i}")
+        lines += pass_gate(f"I{i}c", f"IB{i}", f"IC{i}")
+
+    lines += ["* An AND's rising input comes late and its falling input early, and the other way round for an OR,",
+              "* so that a carry that passes as bits rise and fall together never forms a wrong term. From 0111 to",
+              "* 1000 k3 reaches e3 after k2..k0 have fallen and reaches E2 before c2 has fallen."]
+    lines += skewed("R3a", "IT3", "RN3", "n")
+    lines += skewed("R3b", "RN3", "RISE3", "p")
+    lines += skewed("L3a", "IT3", "LN3", "p")
+    lines += skewed("L3b", "LN3", "FALL3", "n")
+
+    lines += xor("Y0", "IT1", "IC1", "IT0", "IC0", "S0")
+    lines += mux("C1", "IT0", "IC0", "IT0", "IT1", "C1")
+    lines += pair("C1T", "C1", "C1T", "C1B")
+    lines += xor("Y1", "IT2", "IC2", "C1T", "C1B", "S1")
+    lines += mux("C2", "C1T", "C1B", "C1T", "IT2", "C2")
+    lines += pair("C2T", "C2", "C2T", "C2B")
+    lines += mux("Y2", "C2T", "C2B", "FALL3", "C2T", "S2")
+    lines += mux("Y3", "C2T", "C2B", "C2T", "RISE3", "S3")
+    lines += pair("S3T", "S3", "S3T", "S3B")
+    lines += pair("S0T", "S0", "S0T", "S0B")
+    lines += pair("S1T", "S1", "S1T", "S1B")
+    lines += mux("M0", "S3T", "S3B", "S0T", "S3T", "M0")
+    lines += mux("M1", "S3T", "S3B", "S1T", "S3T", "M1")
+
+    lines += ["", "* E LINE FILTERS",
+              "* The XOR terms e0 and e1 must flip where both inputs move, and their skew can leave a pulse of a few",
+              "* hundred ps. A slow first inverter swallows pulses shorter than about 1 ns before the drivers, on all",
+              "* four lines, so that they keep their relative timing."]
+    for name, raw in (("E0", "M0"), ("E1", "M1"), ("E2", "S2"), ("E3", "S3T")):
+        lines += filtered(name, raw, name, f"{name}B")
+
     lines += ["", "* WIRE LOAD", "* estimated wire load, select lines run the length of the trees"]
     for i, node in enumerate(outputs):
         lines.append(f"Cw{i + 1} {node} VSS 20f")
