@@ -121,8 +121,8 @@ sweep: model_runs
 
 # SWEEP ON TRANSISTORS OUTSIDE CI
 # The sweep bench's skewed runs: D7 late and early at 127 to 128, D5 against D4..D0 at 31 to 32, and D0..D3
-# against D4 at 15 to 16 and 47 to 48, each by 0.5, 1 and 2 ns, at the period of the rows.
-SKEWS := -2e-9,-1e-9,-0.5e-9,0.5e-9,1e-9,2e-9
+# against D4 at 15 to 16 and 47 to 48, each by 0.5, 1 and 2 ns and aligned, at the period of the rows.
+SKEWS := -2e-9,-1e-9,-0.5e-9,0,0.5e-9,1e-9,2e-9
 SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_cold
 
 sweep_skew: layout

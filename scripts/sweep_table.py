@@ -36,7 +36,7 @@ def steps(folder):
 
 def skew_name(skewed, skew):
     if skewed == 0 or skew == 0:
-        return "none"
+        return "aligned"
     pins = PINS.get(skewed, f"mask {skewed}")
     return f"{pins} {'late' if skew > 0 else 'early'} {abs(skew) * 1e9:g} ns"
 

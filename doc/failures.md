@@ -223,3 +223,22 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
 - Fix: each XOR output passes a slow first inverter (4 um long devices), as the E lines do. The worst move is now
   0.034, 0.035, 0.028 and 0.038 V at tt, ss_cold, ss_hot and ff_cold (commit 19509ee), and the E lines' at most
   0.044 V, at a delay from pin to E line of 3.2 to 6.2 ns.
+
+## Whole DAC: one-code steps at 150 ns miss at mid-scale
+- Seen in the `sweep` bench at a 150 ns period (four corners, extracted core). With the main line's decoder
+  (commit 62e9c93) the worst end-of-period error was 1.50 LSB (ss_hot, 128 to 127) and the worst excursion
+  3.93 LSB (ss_cold, 127 to 128). With the even-tap index decoder (commit befe382) they were 0.94 and 1.72 LSB.
+- Cause: at a down-step across a boundary the new fine tap F1 lies next to the buffer that does not hold the
+  shared tap, so it first moves one LSB the wrong way and then follows that buffer over 150 mV at a sixteenth.
+  At 128 to 127, ss_cold, VE (which holds T8 on both codes) was also pushed up 16 mV while VO fell 120 mV within
+  30 ns, and VOUT left the band by 1.64 LSB.
+- Fix: the period is 200 ns, where the end-of-period error is 0.47 LSB at worst (ss_hot). The excursion does not
+  depend on the period (1.69 LSB at 200 ns, ss_cold) and stands in the pending list.
+
+## Bias: full-scale steps settle slowly soon after FAST rises
+- Seen in the `fast_wait` bench (commit 62e9c93, extracted core): a step from 0 to 255 taken 0.5 us after FAST
+  rose settled in 3.49 us at ss_hot against the 2 us of the settling row, and 2.54 us at tt.
+- Cause: the bias block ramps every current through two 800 kOhm and 3 pF sections after a speed change, so the
+  output buffer slews on part of its fast current for several microseconds.
+- Fix: none in the circuit, since the ramp keeps the speed-change excursion within 1 LSB. A sweep starts 5 us
+  after FAST rises (1.47 us at ss_hot), and the `fast_wait` row holds that wait at the four corners.
