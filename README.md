@@ -109,7 +109,8 @@ alone with DRC, LVS and the `core_taps` row. `scripts/kit_rules.py` measures the
 `model/blatap.sv` is a real-number SystemVerilog model of the DAC for Icarus Verilog 13. The `model` bench fits
 its taps, fine-string fractions, output offset, slew rates and bandwidths at each corner from block simulations,
 and compares it with the whole DAC on transistors. `make sweep` runs a full training sweep on it (`doc/sweep.md`:
-a 90 ns step period at tt and ss_hot, 23.04 us for all 256 codes) and `make yield` runs 500 mismatch draws
+the model alone settles at a 90 ns step period, which the transistors do not show, while the `sweep` rows hold
+200 ns) and `make yield` runs 500 mismatch draws
 (`doc/yield.md`: every draw meets the DNL, INL, monotonic and code-0 rows at ss_hot, and 98 % meet the INL
 stretch row). Both are described in the datasheet.
 
@@ -164,12 +165,14 @@ to OUT, and the stability bench opens each loop at that wire with its real loads
 | `make crossings` | runs the benches at the crossings of the specification's ranges and at sf and fs, outside CI, and rewrites `doc/crossing_runs.md` |
 | `make model_runs` | runs the model bench at the four corners |
 | `make sweep` | runs a full training sweep on the model at tt and ss_hot and rewrites `doc/sweep.md` |
+| `make sweep_transistors` | runs every one-code step up and down on transistors at tt and ss_hot, at the rows' period, and writes `doc/sweep_transistors.md` (170 runs of about 20 s) |
+| `make sweep_skew` | runs the `sweep` bench with the code pins skewed by up to 2 ns at the four corners and writes `doc/sweep_skew.md` (112 runs of about 20 s) |
 | `make yield` | runs 30 mismatch samples of the block simulations and eight of the whole DAC at ss_hot, then 500 model draws, and rewrites `doc/yield.md` |
 | `make datasheet` | simulates the supply rejection and speed-step curves at tt and draws the datasheet's plots from the runs of `make test`, `make yield` and that run |
 
 CI runs `.ci/run`, which installs what is missing, calls `make test` and prints `signoff/pending`.
 
-A training sweep should start at least 45 us after FAST rises. The bias currents ramp through a filter after
-every speed change (99 % within 26 to 43 us, from a scratch bench on the schematic of the bias block
-that commit 08e8193 holds, given in the output buffer speed-change attempts note; that deck was not kept, so its
-command cannot be named), so that the held output stays within 1 LSB.
+A training sweep should start at least 5 us after FAST rises and step one code every 200 ns. The bias currents
+ramp through a filter after every speed change, so that the held output stays within 1 LSB, and a full-scale
+step taken sooner settles more slowly. The `fast_wait` row holds the 5 us wait and the `sweep` rows the 200 ns
+period at the four corners (training sweep on transistors note).

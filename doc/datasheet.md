@@ -132,8 +132,10 @@ sign-off run at commit ab5afcb.
 FAST may change while a code is held, as it does at the end of every training sweep. After each change the bias
 currents ramp through a two-section filter, reaching 99 % of their new values within 26 to 43 us over the four
 corners (schematic bias block with the extracted core, a scratch bench at commit 08e8193, given in the output
-buffer speed-change attempts note, whose deck was not kept, so its command cannot be named). A training sweep should therefore start at least 45 us after FAST rises.
-Earlier steps run on part of the fast bias and settle more slowly than the settling row states.
+buffer speed-change attempts note, whose deck was not kept, so its command cannot be named). Steps taken earlier run on part of the
+fast bias and settle more slowly. A training sweep should start at least 5 us after FAST rises: the `fast_wait`
+row holds a full-scale step taken after that wait to 2 us of settling at the four corners (1.47 us at ss_hot),
+and the shortest wait that holds is 4 us (training sweep on transistors note, extracted core).
 
 ![Output while FAST changes with a code held](img/datasheet_speed_step.png)
 
@@ -235,11 +237,12 @@ long, `tests/faults/fstring_length_typo.patch`) raises the model's INL to 3.19 L
 ### Training sweep
 
 `make sweep` runs the model through codes 0 to 255 in fast mode at tt and ss_hot and then pulls FAST low with
-code 255 held. The shortest step period at which every code settles to 0.5 LSB before the next is 90 ns at both
-corners, so a full sweep takes 23.04 us. Codes just past a segment boundary are the first to miss at a shorter
-period. When FAST falls the model's output moves by at most 0.42 LSB (ss_hot). Note that the model switches its
-parameters at once, while the circuit's bias ramps for 26 to 43 us after a speed change, so a sweep must still
-start 45 us after FAST rises. The results are in the training sweep note (`doc/sweep.md`).
+code 255 held. The shortest step period at which every code of the model settles to 0.5 LSB before the next is
+90 ns at both corners. The transistors do not show that period: one-code steps across a segment boundary need
+200 ns, which is the period that the `sweep` rows hold and the one this datasheet states (51.2 us for 256 codes,
+training sweep on transistors note). When FAST falls the model's output moves by at most 0.42 LSB (ss_hot). Note
+that the model switches its parameters at once, while the circuit's bias ramps after a speed change, so a sweep
+must still start 5 us after FAST rises. The model's results are in the training sweep note (`doc/sweep.md`).
 
 ### INL yield
 

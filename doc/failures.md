@@ -242,3 +242,14 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   output buffer slews on part of its fast current for several microseconds.
 - Fix: none in the circuit, since the ramp keeps the speed-change excursion within 1 LSB. A sweep starts 5 us
   after FAST rises (1.47 us at ss_hot), and the `fast_wait` row holds that wait at the four corners.
+
+## Whole DAC: supply disturbance at code 255
+- Seen in the `disturb` bench once it took codes 0, 128 and 255: 1.093 LSB at ss_cold, code 255, on the main
+  line's decoder (commit 62e9c93), and 1.064 LSB on the even-tap index decoder (commit befe382), against the
+  1 LSB stretch limit. The row had been read at code 128 only (0.79 LSB there).
+- Cause: at code 255 VE and VO move by about ±8 mV at ss_cold. Fed to one block at a time, the square wave gives
+  0.42 LSB through the drawn core, 0.31 through the decoder's select lines, 0.28 through the fine tree's switch
+  wells and 0.30 through the output buffer, whose supply edge kicks its tail and, through the input pair, IN.
+- Fix: none committed. A 0.25 pF capacitor from the output buffer's tail to OUT gives 0.951 LSB but costs
+  2.1 degrees of phase margin and up to 2 % of slew. The tries are in the disturbance attempts note, and the row
+  stands in the pending list.
