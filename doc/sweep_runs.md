@@ -181,5 +181,7 @@ decoder and core (commit 62e9c93), extracted core:
 | 7 | 0.98 | 1.20 | 1.28 | 0.74 |
 
 The rising step is the slower one at every wait. The shortest wait that holds 2 us at the four corners is 4 us
-(1.88 us at ss_hot, while 3.75 us gives 2.003 us). The row `fast_wait` is set at a wait of 5 us, which leaves
-0.5 us of margin at ss_hot, and the datasheet states that wait.
+(1.88 us at ss_hot, while 3.75 us gives 2.003 us). On the even-tap index decoder (commit befe382) the same
+command at 4 and 5 us gave 1.24 and 1.13 us at tt, 1.50 and 1.37 us at ss_cold, 1.97 and 1.47 us at ss_hot and
+0.91 and 0.85 us at ff_cold, so 4 us still holds there, by 0.03 us. The row `fast_wait` is set at a wait of
+5 us, which leaves 0.5 us of margin at ss_hot, and the datasheet states that wait.
