@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
-TT_BENCHES := settle psrr supply stability function disturb speed_step events disabled
+TT_BENCHES := settle psrr supply stability function disturb speed_step events disabled sweep fast_wait
 CROSSINGS := ff_hot_low,ss_cold_high,ss_bcs,ff_wcs,sf,fs
 CROSSING_RUNS := crossings_core crossings_iso crossings_obuf crossings_skewed
 
