@@ -16,8 +16,8 @@ Two figures are taken for every step, and the rows take the worst over all steps
 | `sweep_peak` | excursion during the period outside the band between the old and new settled levels | 1 LSB |
 
 The period is set once, in the rows' `at` in the project's configuration, and is 200 ns. A whole sweep of 256
-codes then takes 51.2 us. Each window runs in about 20 s, so the 28 runs of both rows take about 5 minutes of
-one core at the four corners.
+codes then takes 51.2 us. Each window runs in about 20 s, so the 28 runs of both rows take about 9 minutes of
+one core at the four corners (8 min 26 s for the 28 runs with one job at 150 ns).
 
 ## Period
 
@@ -87,15 +87,16 @@ Every step on the even-tap index decoder (commit befe382), bold past a limit, fr
 | 254 to 255 | 0.03 | 0.06 | 0.04 | 0.07 | 0.07 | 0.09 | 0.01 | 0.06 |
 | 255 to 254 | 0.02 | 0.00 | 0.03 | 0.00 | 0.06 | 0.00 | 0.00 | 0.02 |
 
-Steps inside a segment end within 0.07 LSB (0.16 at ss_hot at 150 ns), which is the output buffer's own tail.
-The misses are down-steps across a segment boundary and, at ss_cold and ff_cold, the up-step 127 to 128. A
-down-step across a boundary at 128 to 127 behaves as follows at ss_cold (saved nodes of the same run):
+Steps inside a segment end within 0.08 LSB (0.16 at ss_hot at 150 ns), which is the output buffer's own tail.
+The misses are down-steps across an even shared tap (32 to 31, 128 to 127) or T3 (48 to 47), and at ss_cold the
+up-step 127 to 128. The down-step 128 to 127 at ss_cold runs as follows (VE, VO and FI saved in a scratch copy
+of the deck, same corner and period):
 
 - The fine tree moves from F0 = VE to F1 within 2 ns, while VO still holds T9, so FI rises one LSB, the wrong
   way, before VO has moved. No ordering of the select lines removes this while VO must cover 150 mV.
 - VO then falls 120 mV within 30 ns, and VE, which holds the shared tap T8 on both codes, is pushed up by 16 mV
   (3.4 LSB) meanwhile. F1 follows VE at 15/16, so FI reaches 3.2 LSB above the old level, and VOUT, filtered by
-  the output buffer, 1.64 LSB.
+  the output buffer, 1.69 LSB.
 
 The second part is what takes the peak past 1 LSB, and it lies in the isolation buffers and the core, not in
 the bench.
