@@ -27,13 +27,15 @@
 # Metal1 (about 0.3 Ohm, the same at every tap), and the wires from the taps to the trees carry no DC current.
 #
 # SWITCH ROWS
-# Each tree is a stack of rows of transmission gates on the 2 um grid of the string: in the even tree a k0
-# row, a k1 row and a row that holds the k2 and k3 gates, in the odd tree a k1 row and a k2 and k3 row. The
+# Each tree is a stack of rows of transmission gates on the 2 um grid of the string: in the even tree an e0
+# row, a row that holds the e1 and e2 gates and an e3 row, in the odd tree a k1 row and a k2 and k3 row. The
 # nodes of a row sit between its switches, the NMOS and PMOS of a gate share a column, and mirrored rows share
-# a well or a substrate strip. In the last row a Metal3 jumper takes each k2 output over an input node to its
-# k3 gate in the middle. The select lines run on Metal3 in the channels between rows and meet a Metal2 bus on
+# a well or a substrate strip. In the row of two select bits a Metal3 jumper takes each output of the first bit
+# over an input node to its gate of the second bit in the middle, and in the e3 row a Metal3 jumper brings T16
+# over from the right. The select lines run on Metal3 in the channels between rows and meet a Metal2 bus on
 # the left, the gate stubs and the risers between rows run on Metal2, and the node bars on Metal1. Metal4 is
-# not used.
+# used only in the via stacks of the capacitor banks, below the odd tree and above the even tree, whose
+# bottom plates are the select lines and whose top plates are joined on TopMetal1 to AO and AE.
 
 namespace eval coarse {
     variable unit_l 17.5        ;# rppd body of one unit
@@ -314,7 +316,7 @@ proc coarse_draw {} {
     # VERTICAL PLAN, BOTTOM UP
     # f and e are the outer edges of the gate pads that face a channel. A bank of compensation capacitors
     # lies below the odd tree and another above the even tree.
-    set bank 9.0
+    set bank 10.5
     set f2 [expr {3.55 + $bank}]
     set yn2o [expr {$f2 + 0.77}]
     set yp2o [expr {$yn2o + $gap}]
@@ -360,20 +362,20 @@ proc coarse_draw {} {
     }
 
     # CAPACITOR BANKS
-    # One 15 fF unit for each step of the tap index that a line makes: K1, K2, K3 to AO, and E0, E1, E2, E3
+    # One 21 fF unit for each step of the tap index that a line makes: K1, K2, K3 to AO, and E0, E1, E2, E3
     # to AE. Each line reaches its capacitor's via stack on Metal3 at a height of its own.
-    set yc 4.75
-    foreach {signal a x ys} {K3 6.27 13.5 0.55 K2 4.42 21.0 1.3 K1 3.11 30.5 2.1} {
+    set yc 5.5
+    foreach {signal a x ys} {K3 7.43 13.5 0.55 K2 5.24 22.0 1.3 K1 3.69 31.0 2.1} {
         coarse::kick_cap XC$signal $a $x $yc $ys
         set lines(kick,n,$signal) [coarse::line $signal $ys $x]
     }
-    coarse::kick_output [coarse::node_x 8] $yc 13.5 30.5
-    set yc [expr {$base + 4.75}]
-    foreach {signal a x dy ys} {E2 6.27 13.5 0 0.55 E1 4.42 26.0 0 1.3 E0 3.11 32.0 0 2.1 E3 3.11 37.0 0.8 2.9} {
+    coarse::kick_output [coarse::node_x 8] $yc 13.5 31.0
+    set yc [expr {$base + 5.5}]
+    foreach {signal a x dy ys} {E2 7.43 13.5 0 0.55 E1 5.24 26.0 0 1.3 E0 3.69 32.5 0 2.1 E3 3.69 38.0 0.3 2.9} {
         coarse::kick_cap XC$signal $a $x [expr {$yc + $dy}] [expr {$base + $ys}]
         set lines(kick,p,$signal) [coarse::line $signal [expr {$base + $ys}] $x]
     }
-    coarse::kick_output [coarse::node_x 5] $yc 13.5 37.0
+    coarse::kick_output [coarse::node_x 5] $yc 13.5 38.0
 
     # EVEN TREE
     # R0: T(4j) at node 4j and T(4j + 2) at 4j + 2 to N0_j at 4j + 1 by e0

@@ -196,7 +196,7 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
 
 ## Coarse trees: glitch at every shared tap
 - Seen in the `carry` bench (one-code steps across the boundaries 15, 31, 127 and 239, fast mode, tt, extracted
-  core) on the design of commit 02224bb: at 127 to 128 buffer E, which holds the shared tap T8 on both codes,
+  core), run on a copy of commit 02224bb with the bench added: at 127 to 128 buffer E, which holds the shared tap T8 on both codes,
   moved 7.9 LSB, VOUT left the band between the two codes' levels by 2.66 LSB and took 180 ns to come within
   0.5 LSB. At ss_cold the excursion was 3.90 LSB, at ss_hot 1.67 LSB.
 - First reading: the even tree decoded a leaf pair by k0 under an 8:1 tree by k3..k1, so it reached T8 through a
@@ -206,14 +206,24 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   main cause.
 - Cause: at the same boundary the other tree moves by two taps (150 mV, T7 to T9 in the odd tree). Its output
   carries the isolation buffer's input pair (250 um2 of gate), whose charge comes from the new tap through the
-  string. A transient of the whole DAC at tt (schematic) showed T9 falling 73 mV and T8 43 mV within 1.4 ns, and
-  both recovering over about 50 ns. The shared tap sits next to the new one, so it follows. The old even tree's
+  string. A scratch transient of the whole DAC at tt (schematic, the decoder of commit ab7df6b; the deck was not
+  kept) showed T9 falling 73 mV and T8 43 mV within 1.4 ns, and both recovering over about 50 ns. The shared tap sits next to the new one, so it follows. The old even tree's
   path change had moved T8 the other way and hid part of it.
-- Fix: capacitors from each tree's output to its select lines, one 15 fF unit for every step of the tap index
-  that a line makes (K1, K2, K3 with 1, 2, 4 units to AO; E0, E1, E2, E3 with 1, 2, 4, 1 units to AE), so the
-  lines supply the charge as they switch. At commit 06ddc85 (extracted, tt, fast) buffer E moves 3.4 and 3.0 LSB
-  at 127 to 128 and back, and VOUT 0.51 and 1.28 LSB, settling in 118 and 145 ns. Part of the down-step figure is
-  the new fine tap moving the wrong way while the other buffer covers 150 mV, which no change of the trees removes.
+- Fix: capacitors from each tree's output to its select lines, one unit for every step of the tap index that a
+  line makes (K1, K2, K3 with 1, 2, 4 units to AO; E0, E1, E2, E3 with 1, 2, 4, 1 units to AE), so the lines
+  supply the charge as they switch. A rising output takes more charge than a falling one, because the pair's
+  tail follows the lower input, so one unit cannot cancel both. Units of 15, 18 and 21 fF were run on the
+  schematic at 31 and 127 at the four corners, with the worst excursion 1.37, 1.09 and 0.98 LSB. With 21 fF
+  drawn (commit 4702516, extracted, fast) the excursion at 127 to 128 and back is 0.32 and 0.86 LSB at tt, 0.41
+  and 1.11 at ss_cold, 0.22 and 0.72 at ss_hot and 0.56 and 1.02 at ff_cold, against 2.66 and 2.51, 3.90 and
+  3.51, 1.67 and 2.10, 3.56 and 2.52 before. Part of each down-step figure is the new fine tap moving the wrong
+  way while the other buffer covers 150 mV, which no change of the trees removes.
+- Cost: the capacitors of the lines that are high couple VDD into AO and AE. At commit 4702516 (extracted) supply
+  rejection at 1 MHz reads 26.3 to 28.5 dB over the four corners, against 35.3 to 36.1 dB before and the 20 dB
+  limit, and 53.1 to 56.6 dB at 10 kHz (54.9 to 58.1 dB before, limit 45 dB). The disturbance at code 128 reads
+  0.70 LSB at ss_cold (0.79 LSB in the last CI run). In low-power mode a one-code up-step across a boundary now
+  overshoots by up to 0.57 LSB at tt and 0.60 LSB at ss_hot (before, only the step at 239 did, by 0.56 and
+  0.60 LSB), and then takes up to 790 ns and 1.07 us to settle within 0.5 LSB.
 
 ## Decoder: fine-code XOR pulses at every segment boundary
 - Seen in the transient of the `decoder` bench (every boundary up and back, 1 ns edges) on the decoder of commit
