@@ -242,8 +242,10 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   shared tap, so it first moves one LSB the wrong way and then follows that buffer over 150 mV at a sixteenth.
   At 128 to 127, ss_cold, VE (which holds T8 on both codes) was also pushed up 16 mV while VO fell 120 mV within
   30 ns, and VOUT left the band by 1.64 LSB.
-- Fix: the period is 200 ns, where the end-of-period error is 0.47 LSB at worst (ss_hot). The excursion does not
-  depend on the period (1.69 LSB at 200 ns, ss_cold) and stands in the pending list.
+- Fix: the period is 200 ns, where the end-of-period error is 0.47 LSB at worst (ss_hot), and 0.31 LSB with the
+  decoder's 21 fF charge compensation units (commit 7c14f6b, which also gives 0.60 LSB at 150 ns). The excursion
+  hardly depends on the period (1.69 LSB at 200 ns, ss_cold, and 1.11 LSB with the 21 fF units) and stands in the
+  pending list.
 
 ## Bias: full-scale steps settle slowly soon after FAST rises
 - Seen in the `fast_wait` bench (commit 62e9c93, extracted core): a step from 0 to 255 taken 0.5 us after FAST

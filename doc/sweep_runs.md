@@ -22,7 +22,8 @@ one core at the four corners (8 min 26 s for the 28 runs with one job at 150 ns)
 ## Period
 
 We ran the rows at 150 and 200 ns, on the decoder and core of the main line (commit 62e9c93) and on the even-tap
-index decoder with its redrawn core (the decoder branch at 9b1184b merged, commit befe382). Worst figures in LSB,
+index decoder with its redrawn core, first as the decoder branch stood at 9b1184b (merged in commit befe382) and
+then with its 21 fF charge compensation units (be1e2a4, merged in commit 7c14f6b). Worst figures in LSB,
 from `signoff sim signoff/blatap.toml sweep --corner tt,ss_cold,ss_hot,ff_cold` (with `--at period=2e-7` for
 200 ns), extracted core with the other blocks from their schematics:
 
@@ -31,66 +32,70 @@ from `signoff sim signoff/blatap.toml sweep --corner tt,ss_cold,ss_hot,ff_cold` 
 | main line, 62e9c93 | 150 ns | 0.86 / 2.68 | 1.08 / 3.93 | 1.50 / 2.14 | 0.39 / 3.57 |
 | even-tap index, befe382 | 150 ns | 0.46 / 1.30 | 0.64 / 1.72 | 0.94 / 1.11 | 0.13 / 1.51 |
 | even-tap index, befe382 | 200 ns | 0.19 / 1.28 | 0.20 / 1.69 | 0.47 / 1.07 | 0.20 / 1.50 |
+| even-tap index, 7c14f6b | 150 ns | 0.30 / 0.89 | 0.40 / 1.15 | 0.60 / 0.80 | 0.32 / 1.00 |
+| even-tap index, 7c14f6b | 200 ns | 0.31 / 0.86 | 0.16 / 1.11 | 0.30 / 0.74 | 0.30 / 1.00 |
 
 Every worst figure lies at mid-scale. On the main line the even tree changed its path at 127 to 128, and the
-peak was up to 3.93 LSB. The even-tap index removes most of it. At 150 ns the down-step 128 to 127 still ends
-0.94 LSB away at ss_hot, so the period is 200 ns, where the end-of-period row holds at every corner with
-0.47 LSB at worst. The peak row is missed at 200 ns as at 150 ns, since the excursion comes early in the step,
-and it stands in the pending list.
+peak was up to 3.93 LSB. The even-tap index removes most of it, and the 21 fF compensation units most of the
+rest. At 150 ns the down-step 128 to 127 still ends 0.60 LSB away at ss_hot, so the period is 200 ns, where the
+end-of-period row holds at every corner with 0.31 LSB at worst. The peak row is missed at ss_cold at both
+periods, since the excursion comes early in the step (1.11 LSB at 128 to 127 and 1.002 LSB at 32 to 31, with
+ff_cold at 0.995 LSB), and it stands in the pending list.
 
 ## Steps at 200 ns
 
-Every step on the even-tap index decoder (commit befe382), bold past a limit, from the run above:
+Every step on the even-tap index decoder with the 21 fF units (commit 7c14f6b), bold past a limit, from the run
+above:
 
 | step | tt end | tt peak | ss_cold end | ss_cold peak | ss_hot end | ss_hot peak | ff_cold end | ff_cold peak |
 |---|---|---|---|---|---|---|---|---|
 | 0 to 1 | 0.03 | 0.00 | 0.04 | 0.00 | 0.07 | 0.00 | 0.01 | 0.00 |
 | 1 to 0 | 0.03 | 0.03 | 0.04 | 0.05 | 0.07 | 0.08 | 0.01 | 0.01 |
-| 1 to 2 | 0.03 | 0.10 | 0.04 | 0.10 | 0.07 | 0.12 | 0.01 | 0.10 |
+| 1 to 2 | 0.03 | 0.10 | 0.04 | 0.11 | 0.07 | 0.12 | 0.01 | 0.10 |
 | 2 to 1 | 0.03 | 0.05 | 0.05 | 0.07 | 0.08 | 0.08 | 0.01 | 0.05 |
 | 2 to 3 | 0.03 | 0.03 | 0.04 | 0.04 | 0.08 | 0.07 | 0.00 | 0.01 |
 | 3 to 2 | 0.02 | 0.00 | 0.04 | 0.00 | 0.06 | 0.00 | 0.01 | 0.00 |
 | 14 to 15 | 0.03 | 0.00 | 0.04 | 0.00 | 0.07 | 0.00 | 0.01 | 0.00 |
 | 15 to 14 | 0.04 | 0.12 | 0.09 | 0.15 | 0.12 | 0.27 | 0.01 | 0.02 |
-| 15 to 16 | 0.15 | 0.17 | 0.00 | 0.37 | 0.07 | 0.14 | 0.06 | 0.45 |
-| 16 to 15 | 0.12 | 0.28 | 0.15 | 0.35 | 0.27 | 0.32 | 0.02 | 0.23 |
-| 16 to 17 | 0.01 | 0.00 | 0.05 | 0.15 | 0.04 | 0.00 | 0.01 | 0.04 |
-| 17 to 16 | 0.03 | 0.01 | 0.04 | 0.00 | 0.07 | 0.00 | 0.00 | 0.02 |
+| 15 to 16 | 0.18 | 0.21 | 0.01 | 0.40 | 0.11 | 0.14 | 0.07 | 0.53 |
+| 16 to 15 | 0.12 | 0.26 | 0.15 | 0.33 | 0.27 | 0.31 | 0.02 | 0.21 |
+| 16 to 17 | 0.01 | 0.00 | 0.04 | 0.13 | 0.04 | 0.00 | 0.01 | 0.05 |
+| 17 to 16 | 0.03 | 0.02 | 0.04 | 0.00 | 0.08 | 0.00 | 0.00 | 0.02 |
 | 30 to 31 | 0.03 | 0.08 | 0.04 | 0.07 | 0.07 | 0.06 | 0.01 | 0.10 |
-| 31 to 30 | 0.03 | 0.13 | 0.08 | 0.15 | 0.11 | 0.31 | 0.00 | 0.00 |
-| 31 to 32 | 0.19 | 0.21 | 0.01 | 0.55 | 0.08 | 0.08 | 0.12 | 0.43 |
-| 32 to 31 | 0.11 | 0.95 | 0.14 | **1.23** | 0.30 | 0.83 | 0.03 | **1.08** |
-| 32 to 33 | 0.01 | 0.00 | 0.04 | 0.12 | 0.04 | 0.00 | 0.01 | 0.01 |
+| 31 to 30 | 0.03 | 0.09 | 0.08 | 0.13 | 0.10 | 0.26 | 0.00 | 0.00 |
+| 31 to 32 | 0.25 | 0.32 | 0.03 | 0.48 | 0.18 | 0.17 | 0.15 | 0.65 |
+| 32 to 31 | 0.07 | 0.79 | 0.11 | **1.00** | 0.25 | 0.70 | 0.05 | 0.89 |
+| 32 to 33 | 0.00 | 0.00 | 0.03 | 0.07 | 0.02 | 0.00 | 0.01 | 0.02 |
 | 33 to 32 | 0.02 | 0.00 | 0.04 | 0.00 | 0.07 | 0.00 | 0.00 | 0.00 |
 | 46 to 47 | 0.03 | 0.00 | 0.04 | 0.00 | 0.07 | 0.00 | 0.01 | 0.00 |
-| 47 to 46 | 0.02 | 0.09 | 0.07 | 0.16 | 0.10 | 0.33 | 0.00 | 0.00 |
-| 47 to 48 | 0.16 | 0.33 | 0.03 | 0.91 | 0.02 | 0.13 | 0.14 | 0.62 |
-| 48 to 47 | 0.09 | 0.82 | 0.16 | **1.13** | 0.33 | 0.74 | 0.08 | 0.90 |
-| 48 to 49 | 0.00 | 0.00 | 0.04 | 0.13 | 0.03 | 0.04 | 0.01 | 0.09 |
-| 49 to 48 | 0.02 | 0.02 | 0.04 | 0.00 | 0.07 | 0.00 | 0.00 | 0.02 |
+| 47 to 46 | 0.02 | 0.02 | 0.06 | 0.10 | 0.08 | 0.24 | 0.00 | 0.00 |
+| 47 to 48 | 0.25 | 0.26 | 0.07 | 0.36 | 0.10 | 0.13 | 0.19 | 0.52 |
+| 48 to 47 | 0.02 | 0.52 | 0.10 | 0.73 | 0.24 | 0.52 | 0.11 | 0.53 |
+| 48 to 49 | 0.01 | 0.01 | 0.03 | 0.07 | 0.01 | 0.00 | 0.01 | 0.11 |
+| 49 to 48 | 0.02 | 0.03 | 0.04 | 0.00 | 0.08 | 0.01 | 0.00 | 0.02 |
 | 126 to 127 | 0.03 | 0.07 | 0.04 | 0.06 | 0.07 | 0.05 | 0.01 | 0.09 |
-| 127 to 126 | 0.01 | 0.10 | 0.05 | 0.20 | 0.06 | 0.47 | 0.00 | 0.07 |
-| 127 to 128 | 0.13 | 0.52 | 0.04 | **1.17** | 0.12 | 0.20 | 0.20 | 0.93 |
-| 128 to 127 | 0.09 | **1.28** | 0.20 | **1.69** | 0.47 | **1.07** | 0.18 | **1.50** |
-| 128 to 129 | 0.01 | 0.01 | 0.03 | 0.14 | 0.02 | 0.12 | 0.01 | 0.08 |
-| 129 to 128 | 0.01 | 0.01 | 0.04 | 0.00 | 0.07 | 0.00 | 0.01 | 0.01 |
+| 127 to 126 | 0.02 | 0.02 | 0.03 | 0.03 | 0.02 | 0.23 | 0.00 | 0.09 |
+| 127 to 128 | 0.31 | 0.31 | 0.09 | 0.42 | 0.10 | 0.10 | 0.30 | 0.57 |
+| 128 to 127 | 0.10 | 0.86 | 0.03 | **1.11** | 0.23 | 0.74 | 0.29 | 1.00 |
+| 128 to 129 | 0.03 | 0.05 | 0.00 | 0.04 | 0.02 | 0.02 | 0.01 | 0.11 |
+| 129 to 128 | 0.01 | 0.03 | 0.04 | 0.00 | 0.08 | 0.02 | 0.01 | 0.01 |
 | 238 to 239 | 0.03 | 0.00 | 0.04 | 0.00 | 0.07 | 0.00 | 0.01 | 0.00 |
-| 239 to 238 | 0.03 | 0.14 | 0.07 | 0.19 | 0.11 | 0.36 | 0.00 | 0.00 |
-| 239 to 240 | 0.13 | 0.31 | 0.04 | 0.32 | 0.15 | 0.18 | 0.07 | 0.49 |
-| 240 to 239 | 0.14 | 0.76 | 0.19 | 0.97 | 0.36 | 0.62 | 0.02 | 0.89 |
-| 240 to 241 | 0.02 | 0.00 | 0.02 | 0.08 | 0.06 | 0.00 | 0.00 | 0.00 |
+| 239 to 238 | 0.03 | 0.09 | 0.07 | 0.16 | 0.10 | 0.30 | 0.00 | 0.00 |
+| 239 to 240 | 0.13 | 0.32 | 0.04 | 0.33 | 0.15 | 0.19 | 0.07 | 0.49 |
+| 240 to 239 | 0.09 | 0.56 | 0.16 | 0.71 | 0.30 | 0.48 | 0.04 | 0.65 |
+| 240 to 241 | 0.02 | 0.00 | 0.02 | 0.07 | 0.06 | 0.00 | 0.00 | 0.00 |
 | 241 to 240 | 0.03 | 0.01 | 0.04 | 0.00 | 0.07 | 0.00 | 0.01 | 0.02 |
 | 252 to 253 | 0.02 | 0.04 | 0.03 | 0.03 | 0.07 | 0.02 | 0.00 | 0.06 |
 | 253 to 252 | 0.03 | 0.05 | 0.04 | 0.06 | 0.07 | 0.09 | 0.00 | 0.04 |
 | 253 to 254 | 0.03 | 0.06 | 0.04 | 0.06 | 0.07 | 0.08 | 0.01 | 0.05 |
 | 254 to 253 | 0.03 | 0.05 | 0.04 | 0.06 | 0.07 | 0.08 | 0.00 | 0.03 |
-| 254 to 255 | 0.03 | 0.06 | 0.04 | 0.07 | 0.07 | 0.09 | 0.01 | 0.06 |
+| 254 to 255 | 0.02 | 0.06 | 0.04 | 0.07 | 0.07 | 0.09 | 0.01 | 0.06 |
 | 255 to 254 | 0.02 | 0.00 | 0.03 | 0.00 | 0.06 | 0.00 | 0.00 | 0.02 |
 
-Steps inside a segment end within 0.08 LSB (0.16 at ss_hot at 150 ns), which is the output buffer's own tail.
-The misses are down-steps across an even shared tap (32 to 31, 128 to 127) or T3 (48 to 47), and at ss_cold the
-up-step 127 to 128. The down-step 128 to 127 at ss_cold runs as follows (VE, VO and FI saved in a scratch copy
-of the deck, same corner and period):
+Steps inside a segment end within 0.08 LSB, which is the output buffer's own tail. The misses are the
+down-steps 32 to 31 and 128 to 127 at ss_cold, across an even shared tap. The down-step 128 to 127 at ss_cold
+ran as follows on commit befe382, where it left the band by 1.69 LSB (VE, VO and FI saved in a scratch copy of
+the deck, same corner and period):
 
 - The fine tree moves from F0 = VE to F1 within 2 ns, while VO still holds T9, so FI rises one LSB, the wrong
   way, before VO has moved. No ordering of the select lines removes this while VO must cover 150 mV.
@@ -111,7 +116,7 @@ The skewed runs move one group of pins late (positive skew) or early against the
 - D0..D3 against D4 at 15 to 16 and 47 to 48 and back.
 
 Worst figures in LSB over the steps where the skewed pins change together with others, at 200 ns, on the
-even-tap index decoder (commit befe382), extracted core. They come from the commands of `make sweep_skew`, run
+even-tap index decoder as merged in commit befe382, before the 21 fF units, extracted core. They come from the commands of `make sweep_skew`, run
 with two jobs (the D7 line at zero skew from a separate run of the same command with `--at skew=0`):
 
 | skew | steps | tt end | tt peak | ss_cold end | ss_cold peak | ss_hot end | ss_hot peak | ff_cold end | ff_cold peak |
@@ -156,8 +161,9 @@ with two jobs (the D7 line at zero skew from a separate run of the same command 
 An integrator must therefore keep D0..D6 within 0.5 ns of each other and D7 between 1 ns early and no later
 than the other pins. Each of these skews alone leaves the excursion within 0.01 LSB of the aligned one or below
 it, and the end-of-period error within 0.40 LSB. Skews of several groups at once were not run. The aligned
-excursion itself misses 1 LSB at three corners (1.28, 1.69 and 1.50 LSB at tt, ss_cold and ff_cold), so no skew
-gives 1 LSB there until the down-step excursion is mended.
+excursion itself missed 1 LSB at three corners on that commit (1.28, 1.69 and 1.50 LSB at tt, ss_cold and
+ff_cold), and misses it at ss_cold with the 21 fF units (1.11 LSB), so no skew gives 1 LSB there until the
+down-step excursion is mended. The skewed runs were not repeated with the 21 fF units.
 
 ## Wait after FAST rises
 
