@@ -21,7 +21,9 @@ ss_cold, code 255, of scratch copies of the `disturb` deck with the output buffe
 | ss_hot | 0.61 | 0.55 | 0.67 |
 | ff_cold | 0.76 | 0.61 | 0.89 |
 
-Figures in LSB. On the main line's decoder (commit 62e9c93) the same bench gave 1.093 LSB at ss_cold, code 255.
+Figures in LSB. On the main line's decoder (commit 62e9c93) the same bench gave 1.093 LSB at ss_cold, code 255,
+and with the decoder's 21 fF compensation units (commit 7c14f6b) 1.069 LSB there (0.85 and 0.70 LSB at codes 0
+and 128).
 
 ## Where the square wave enters
 
