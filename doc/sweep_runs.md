@@ -3,7 +3,7 @@
 A training sweep steps the code by one LSB at a time in fast mode. The `sweep` bench holds the whole DAC to
 that use in windows of four codes around every kind of segment change: the low end (0 to 3), the odd shared
 tap T1 (14 to 17), the even shared tap T2 (30 to 33), the odd shared tap T3 (46 to 49), mid-scale (126 to 129),
-the odd shared tap T15 (238 to 241) and the top end (252 to 255). Each window is a run of its own. It starts at
+the even shared tap T6 (94 to 97), the odd shared tap T15 (238 to 241) and the top end (252 to 255). Each window is a run of its own. It starts at
 the operating point of its first code, steps up three codes and back down, one step a period, through the
 fixture's 500 Ohm drivers with 1 ns edges. Each code's settled level is an operating point of the same netlist,
 corner and sample, taken in the same run.
@@ -40,7 +40,9 @@ peak was up to 3.93 LSB. The even-tap index removes most of it, and the 21 fF co
 rest. At 150 ns the down-step 128 to 127 still ends 0.60 LSB away at ss_hot, so the period is 200 ns, where the
 end-of-period row holds at every corner with 0.31 LSB at worst. The peak row is missed at ss_cold at both
 periods, since the excursion comes early in the step (1.11 LSB at 128 to 127 and 1.002 LSB at 32 to 31, with
-ff_cold at 0.995 LSB), and it stands in the pending list.
+ff_cold at 0.995 LSB), and it stands in the pending list. A run of every one-code step at tt (training sweep on
+transistors, every step) then found 96 to 95 the worst step, 1.16 LSB at tt and 1.22 LSB at ss_cold (window 94
+at the four corners, commit 7c14f6b), so the rows took the window 94 to 97 as well.
 
 ## Steps at 200 ns
 
