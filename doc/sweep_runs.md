@@ -2,11 +2,11 @@
 
 A training sweep steps the code by one LSB at a time in fast mode. The `sweep` bench holds the whole DAC to
 that use in windows of four codes around every kind of segment change: the low end (0 to 3), the odd shared
-tap T1 (14 to 17), the even shared tap T2 (30 to 33), the odd shared tap T3 (46 to 49), mid-scale (126 to 129),
-the even shared tap T6 (94 to 97), the odd shared tap T15 (238 to 241) and the top end (252 to 255). Each window is a run of its own. It starts at
-the operating point of its first code, steps up three codes and back down, one step a period, through the
-fixture's 500 Ohm drivers with 1 ns edges. Each code's settled level is an operating point of the same netlist,
-corner and sample, taken in the same run.
+tap T1 (14 to 17), the even shared tap T2 (30 to 33), the odd shared tap T3 (46 to 49), the even shared tap T6
+(94 to 97), mid-scale (126 to 129), the odd shared tap T15 (238 to 241) and the top end (252 to 255). Each
+window is a run of its own. It starts at the operating point of its first code, steps up three codes and back
+down, one step a period, through the fixture's 500 Ohm drivers with 1 ns edges. Each code's settled level is an
+operating point of the same netlist, corner and sample, taken in the same run.
 
 Two figures are taken for every step, and the rows take the worst over all steps and windows:
 
@@ -16,8 +16,8 @@ Two figures are taken for every step, and the rows take the worst over all steps
 | `sweep_peak` | excursion during the period outside the band between the old and new settled levels | 1 LSB |
 
 The period is set once, in the rows' `at` in the project's configuration, and is 200 ns. A whole sweep of 256
-codes then takes 51.2 us. Each window runs in about 20 s, so the 28 runs of both rows take about 9 minutes of
-one core at the four corners (8 min 26 s for the 28 runs with one job at 150 ns).
+codes then takes 51.2 us. Each window runs in about 20 s, so the 32 runs of both rows take about 11 minutes of
+one core at the four corners (8 min 26 s for 28 runs with one job at 150 ns).
 
 ## Period
 
