@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit work, and a second set of cases came later from a reading of the plan
 and the specification. A third set came from simulating the landed circuit (commit 9bfcdf3) in cases that no
-bench then covered. Every case was worked through step by step first. The last column names the bench, row or
+bench then covered. A fourth set came from running the landed design (commit 5f4679c) as a user does, one code at
+a time and through enable and supply changes. Every case was worked through step by step first. The last column names the bench, row or
 recorded run that now covers it. ``make blocks`` writes the block runs note, and ``make crossings`` the crossing runs
 note. The README names the sign-off run whose figures it gives.
 
@@ -176,3 +177,126 @@ unless a row names another run.
        tt (``signoff sim`` of ``events`` at tt on the circuits of commit 66f15fc).
      - ``events`` (``carry_rise_lsb``, ``carry_fall_lsb``, ``enable_over_mv``, ``enable_settle_us``, and the
        supply ramp's ``ramp_peak_v`` and ``ramp_settle_us``), run in ``make`` at tt.
+
+Fourth review
+-------------
+
+The fourth review read the landed design (commit 5f4679c) as a user runs it, through a training sweep one code at a
+time, and through enable and supply changes with a code held. Figures marked before come from that review, and
+figures marked after from the runs that each row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At 127 to 128 in fast mode at tt the even tree reached T8 through a new leaf and a new upper path, because it
+       was decoded by k0 at the leaves and k3..k1 above. AE fell 45 mV within 15 ns, VE 37 mV (8 LSB), and VOUT
+       dipped 2.7 LSB below the level of code 127 and took about 180 ns to come back within 0.5 LSB. The wrong-way
+       peak was 2.66, 3.90, 1.67 and 3.56 LSB at tt, ss_cold, ss_hot and ff_cold, and 1.6 to 3.8 LSB at sf and fs.
+     - serious
+     - The decoder computes e = floor(k/2) + k0, and the even tree is a 9:1 tree (8:1 by min(e, 7), then a pair by
+       e3), so a shared tap keeps its path. That alone left VOUT 2.34 LSB up and 2.97 LSB down at tt, because the
+       other tree moves two taps (150 mV) and its buffer's input pair draws that charge from the string beside the
+       shared tap. Capacitors from each tree output to its own select lines, one 21 fF unit for every step of the
+       tap index that a line makes, now supply it. After, at 127 to 128 and back: 0.32 and 0.86 LSB at tt, 0.41 and
+       1.11 at ss_cold, 0.22 and 0.72 at ss_hot, 0.56 and 1.02 at ff_cold, and VE at tt 2.17 and 3.02 LSB (``carry``,
+       extracted, commit 4702516). The capacitors cost supply rejection, 26.3 to 28.5 dB at 1 MHz against 35.3 to
+       36.1 dB before.
+     - ``carry`` (printed, both speeds), ``sweep_end`` and ``sweep_peak``, and ``events``; the plan's supply
+       share in the pending list.
+   * - 2
+     - The even-tap index has function hazards that balanced paths do not remove. From 0111 to 1000, e3 pulses high
+       if k3 rises before k2..k0 fall, and AE then meets VREFH through one switch. e2 pulses low the other way round,
+       and g = f xor k0 pulses at every boundary where K0 (about 170 fF) moves after the fine bits.
+     - serious
+     - k3 reaches the AND of e3 late and the OR of e2 early through slow-edged inverters. The XOR terms are
+       true function hazards that no ordering removes, so the E lines and the XOR outputs each pass a slow first
+       inverter that swallows pulses shorter than about 1 ns. The XOR outputs pulsed up to 1.98 V at every
+       boundary, and now move by at most 0.038 V, the E lines by 0.044 V, over the four corners.
+     - ``decoder`` (E and G at all 256 codes, and a transient over every boundary), the ``dec_xor_phase``
+       fault.
+   * - 3
+     - The documents gave a training-sweep step period of 90 ns (23.04 us for 256 codes) from the model alone. On
+       transistors a sweep at 90 ns missed 0.5 LSB at 23 codes at tt and 53 at ss_hot.
+     - serious
+     - Those figures are withdrawn. The ``sweep`` bench steps one code at a time up and down through windows
+       around every kind of segment change, in fast mode through the fixture's drivers, against each code's
+       operating point. The period is fixed at 200 ns (51.2 us for 256 codes), because at 150 ns the end-of-period
+       error reaches 0.60 LSB at ss_hot. At 200 ns it is at most 0.34 LSB. The excursion reaches 1.22 LSB at
+       ss_cold (commit 7c14f6b), and three recorded attempts did not bring it under 1 LSB.
+     - ``sweep_end`` and ``sweep_peak`` at the four corners; ``sweep_peak`` in the pending list with the
+       one-code step excursion attempts note; ``make sweep_transistors`` for every step.
+   * - 4
+     - With no input register, skew between code pins passes through other codes. At 127 to 128, tt, fast, D7 late
+       by 0.5, 1, 2 and 5 ns gave 3.7, 5.4, 10.9 and 18.7 LSB.
+     - moderate
+     - A second run of the ``sweep`` bench skews the code pins. D0..D3 and D5 skewed by up to 0.5 ns move no
+       figure by more than 0.01 LSB, and D7 late by 0.5 ns adds 0.11 to 0.76 LSB. The datasheet asks for D0..D6
+       within 0.5 ns of each other and D7 from 1 ns early to no later than the others. The strobed code latch of
+       the later modes will remove it.
+     - ``make sweep_skew`` (printed, no row) and the datasheet.
+   * - 5
+     - The rule to start a sweep 45 us after FAST rises rested on a deck that was not kept. A 0 to 255 step 0.5, 3.5,
+       6.5 and 12.5 us after FAST rises settled in 2.33, 1.58, 1.02 and 0.82 us at tt.
+     - moderate
+     - The ``fast_wait`` bench raises FAST from low-power mode, waits, and steps 0 to 255 and back. The
+       shortest wait that holds 2 us at the four corners is 4 us (1.88 us at ss_hot), and the datasheet states
+       5 us (1.47 us at ss_hot).
+     - ``fast_wait`` at the four corners.
+   * - 6
+     - From a long disabled state EN rising overshot in fast mode by up to 154 mV (ff_cold, code 255) and 133 mV
+       (ss_hot, code 0). The output buffer's mend had been shown at code 128 only, and the isolation buffers, with
+       no parking of their second stage, overshot by up to 0.72 V.
+     - serious
+     - Each isolation buffer's second-stage gate is parked at the mirror's gate while disabled (a weak pull-up on
+       ON and a switch on ONB), so that OUT rises from below. The worst overshoot is now 0.002 LSB (ff_cold), and
+       the isolation buffers overshoot by 7.7 mV at most (``enable`` at the four corners, commit ebc3249).
+     - ``enable_over`` at the four corners, from a long disabled state at codes 0, 128 and 255 in both speeds.
+   * - 7
+     - The disturbance row was read at code 128 only. At code 255, ss_cold, fast it read 1.09 LSB against the 1 LSB
+       stretch limit.
+     - moderate
+     - The ``disturb`` bench takes codes 0, 128 and 255, and the row reads the worst: 1.069 LSB at ss_cold, code
+       255 (commit 7c14f6b). Three tries in the output buffer are recorded. The only one that met the row cost
+       2.1 degrees of phase margin and up to 2 % of slew, and was not kept.
+     - ``disturb`` at three codes; ``disturb_stretch`` in the pending list with the supply disturbance
+       attempts note.
+   * - 8
+     - Each isolation buffer's input pair was drawn ABBAABBA with no dummy, so XM1 owned both edge fingers. The kit's
+       hv models have no well-proximity or stress terms, so no bench can show the offset this leaves.
+     - moderate
+     - A dummy finger at each end of each pair, off, with its gate and outer strip tied to the filtered well. The
+       script says why.
+     - The buffer's layout script; LVS in the core's sign-off.
+   * - 9
+     - With VDD ramped 0 to 3.3 V in 2 us, the pair's filtered well lagged VDD by 1.77 V and the tail's P+ sat 0.49 V
+       (E) and 0.53 V (O) above its well, with no P+ substrate tie within 3 um.
+     - serious
+     - A PMOS (2/0.4) shorts the well's filter resistor while a power-on node is low. The node charges through a
+       0.3/50 PMOS onto two 120 um2 NMOS capacitors and turns the bypass off 3.1 us after the ramp at ff_cold,
+       against the well's 1.2 us. A VSS P+ ring surrounds the pair well. The tail junction now reads 0.141 to
+       0.171 V for a 1 us ramp over the four corners.
+     - ``well_forward`` at the four corners (``well_ramp``, codes 0 and 255).
+   * - 10
+     - Single via cuts carried each cell's supplies, and the coarse string's script hard-coded its 17.5 um unit length.
+     - minor
+     - Supplies pass 2 x 2 via arrays, and 1 x 2 where the buffer's trunk meets each source bus. The coarse
+       cell's offsets come from the unit resistor's l and w.
+     - DRC and LVS in the core's sign-off.
+   * - 11
+     - ``make``, the README's main command, failed on a fresh clone, because ``tt`` did not build the layout. CI
+       never ran it.
+     - moderate
+     - ``tt`` depends on the layout, prints every row including the model's, and the README gives its time.
+     - ``make`` on a fresh clone, whose time the README gives.
+   * - 12
+     - The isolation buffers' current share (25.1 and 5.0 uA each against the plan's 20 and 4 uA) was not listed.
+     - minor
+     - Listed with its figures. The current rows still hold.
+     - ``iso_current_share`` in the pending list.

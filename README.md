@@ -119,10 +119,13 @@ stretch row). Both are described in the datasheet.
 ## Open items
 
 Two of the isolation buffer's own design shares are missed, its 80 dB gain share at one range crossing and its
-0.35 us settling share, while the rows that they serve are met. Both stand in `signoff/pending`, which CI prints,
-with their figures and the attempts notes that record what was tried (`doc/attempts/iso_buffer.md` and
-`doc/attempts/iso_gain_crossing.md`). The list also holds a fault of the `iso_block` bench, whose ideal load
-resistor does not follow the resistor corner.
+0.35 us settling share, while the rows that they serve are met, and its current share is exceeded while the
+current rows hold. One-code steps across an even shared tap leave the band between the two levels by up to
+1.22 LSB at ss_cold against the 1 LSB of the project's `sweep_peak` row, the disturbance stretch row reads
+1.069 LSB at code 255, ss_cold, and one of the eight mismatch samples misses the INL stretch row. Each stands in
+`signoff/pending`, which CI prints, with its figures and the attempts note that records what was tried
+(`doc/attempts/`). The list also holds a fault of the `iso_block` bench, whose ideal load resistor does not follow
+the resistor corner.
 
 ## Layout of the project
 

@@ -145,6 +145,34 @@ of the output buffer's compensation (about 2 us) and of the bias reference (abou
 failures note. The slow movement follows the bias ramp. The `speed_peak` row takes each excursion from the
 value at the end of each hold instead. Data from `spec/speed_step/tt` of the sign-off run at commit ab5afcb.
 
+## Training sweep
+
+A training sweep steps the code by one LSB every 200 ns in fast mode, so that 256 codes take 51.2 us, and starts
+at least 5 us after FAST rises. The `sweep` rows hold one-code steps up and down through windows around every
+kind of segment change (both ends, the odd shared taps T1, T3 and T15, the even shared taps T2 and T6, and
+mid-scale) at the four corners. The error at the end of each period is at most 0.34 LSB (`sweep_end`, limit
+0.5 LSB). The excursion outside the band between the old and new levels is at most 1.22 LSB at ss_cold and
+1.16 LSB at tt, at a down-step across an even shared tap, against the 1 LSB of the `sweep_peak` row, which stands in
+the pending list. These figures come from `signoff sim signoff/blatap.toml sweep --corner tt,ss_cold,ss_hot,ff_cold`
+at commit 7c14f6b (extracted core), given in the training sweep on transistors note with every step. At 150 ns
+the end-of-period error reaches 0.60 LSB at ss_hot.
+
+The code pins are not registered, so for the length of any skew between them the trees see another code. An
+integrator must keep D0..D6 within 0.5 ns of each other, and D7 between 1 ns early and no later than the other
+pins. Each such skew alone changes the excursion by at most 0.01 LSB. D7 late by 0.5 ns adds 0.11 to 0.76 LSB at
+127 to 128, and by 2 ns up to 12 LSB at ff_cold. These figures come from the skewed runs of the `sweep` bench
+(`make sweep_skew`) at commit befe382, before the decoder's 21 fF compensation units, and were not repeated
+since.
+
+## Enable and supply ramp
+
+When EN rises after a long disabled state, VOUT rises from below to its level with no overshoot past 1 LSB
+(`enable_over`, codes 0, 128 and 255 in both speeds, 0.002 LSB at worst over the four corners at commit ebc3249),
+and settles within 1.0 to 1.5 us in fast mode and 4.7 to 6.8 us in low-power mode. While disabled, each isolation
+buffer's second-stage gate is parked at its mirror. During a supply ramp of 1 us with EN high, each input pair's
+filtered well is held to VDD through a bypass switch until a power-on node rises, and the tails' junctions to
+their wells stay at 0.14 to 0.17 V (`well_forward`, limit 0.3 V, four corners, commit edc53d9).
+
 ## Supply current
 
 | current at tt | fast | low-power | source |
