@@ -183,7 +183,8 @@ Fourth review
 
 The fourth review read the landed design (commit 5f4679c) as a user runs it, through a training sweep one code at a
 time, and through enable and supply changes with a code held. Figures marked before come from that review, and
-figures marked after from the runs that each row names.
+figures marked after from the CI sign-off run at commit b49d7fa (extracted core, schematic blocks), unless a
+row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -228,8 +229,8 @@ figures marked after from the runs that each row names.
      - Those figures are withdrawn. The ``sweep`` bench steps one code at a time up and down through windows
        around every kind of segment change, in fast mode through the fixture's drivers, against each code's
        operating point. The period is fixed at 200 ns (51.2 us for 256 codes), because at 150 ns the end-of-period
-       error reaches 0.60 LSB at ss_hot. At 200 ns it is at most 0.34 LSB. The excursion reaches 1.22 LSB at
-       ss_cold (commit 7c14f6b), and three recorded attempts did not bring it under 1 LSB.
+       error reaches 0.60 LSB at ss_hot. At 200 ns it is at most 0.35 LSB. The excursion reaches 1.22 LSB at
+       ss_cold and 1.07 LSB at ff_cold, and the recorded attempts did not bring it under 1 LSB.
      - ``sweep_end`` and ``sweep_peak`` at the four corners; ``sweep_peak`` in the pending list with the
        one-code step excursion attempts note; ``make sweep_transistors`` for every step.
    * - 4
@@ -255,15 +256,15 @@ figures marked after from the runs that each row names.
        no parking of their second stage, overshot by up to 0.72 V.
      - serious
      - Each isolation buffer's second-stage gate is parked at the mirror's gate while disabled (a weak pull-up on
-       ON and a switch on ONB), so that OUT rises from below. The worst overshoot is now 0.002 LSB (ff_cold), and
+       ON and a switch on ONB), so that OUT rises from below. The worst overshoot is now 0.017 LSB (ff_cold), and
        the isolation buffers overshoot by 7.7 mV at most (``enable`` at the four corners, commit ebc3249).
      - ``enable_over`` at the four corners, from a long disabled state at codes 0, 128 and 255 in both speeds.
    * - 7
      - The disturbance row was read at code 128 only. At code 255, ss_cold, fast it read 1.09 LSB against the 1 LSB
        stretch limit.
      - moderate
-     - The ``disturb`` bench takes codes 0, 128 and 255, and the row reads the worst: 1.069 LSB at ss_cold, code
-       255 (commit 7c14f6b). Three tries in the output buffer are recorded. The only one that met the row cost
+     - The ``disturb`` bench takes codes 0, 128 and 255, and the row reads the worst: 1.060 LSB at ss_cold, code
+       255. Three tries in the output buffer are recorded. The only one that met the row cost
        2.1 degrees of phase margin and up to 2 % of slew, and was not kept.
      - ``disturb`` at three codes; ``disturb_stretch`` in the pending list with the supply disturbance
        attempts note.
@@ -280,7 +281,7 @@ figures marked after from the runs that each row names.
      - serious
      - A PMOS (2/0.4) shorts the well's filter resistor while a power-on node is low. The node charges through a
        0.3/50 PMOS onto two 120 um2 NMOS capacitors and turns the bypass off 3.1 us after the ramp at ff_cold,
-       against the well's 1.2 us. A VSS P+ ring surrounds the pair well. The tail junction now reads 0.141 to
+       against the well's 1.2 us. A VSS P+ ring surrounds the pair well. The tail junction now reads 0.140 to
        0.171 V for a 1 us ramp over the four corners.
      - ``well_forward`` at the four corners (``well_ramp``, codes 0 and 255).
    * - 10

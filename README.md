@@ -33,54 +33,62 @@ IBIAS ─ [bias: one current per amplifier, x1 fast, x1/5 low-power, off with EN
 
 ## Results
 
-The figures below come from the sign-off run that CI makes, `signoff run signoff/blatap.toml` at commit ab5afcb
-(`bash .ci/run` on a clean clone with an empty HOME), which ended SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives
-every row's least, typical and greatest figure in both speeds, the model's parameters, the yield and the plots. Every bench simulates `blatap_core` from its extracted layout (capacitance
-only) and the other blocks from their schematics with estimated wire loads. Each figure is the worst over the four
-corners (tt; ss at 3.0 V and -40 C; ss at 3.0 V and 105 C; ff at 3.6 V and -40 C), over both speeds where the
-row has them, and over eight fixed-seed mismatch samples for the static rows.
+The figures below come from the sign-off run that CI makes, `signoff run signoff/blatap.toml` at commit b49d7fa
+(`bash .ci/run` on a clean clone with an empty HOME), which ended SIGNOFF OPEN with one row of the project's own,
+`sweep_peak`, in the pending list. The datasheet (`doc/datasheet.md`) gives every row's least, typical and
+greatest figure in both speeds, the model's parameters, the yield and the plots. Every bench simulates
+`blatap_core` from its extracted layout (capacitance only) and the other blocks from their schematics with
+estimated wire loads. Each figure is the worst over the four corners (tt; ss at 3.0 V and -40 C; ss at 3.0 V and
+105 C; ff at 3.6 V and -40 C), over both speeds where the row has them, and over eight fixed-seed mismatch samples
+for the static rows.
 
 | row | figure | limit | worst | where | source |
 |---|---|---|---|---|---|
-| dnl | \|DNL\| | <= 0.5 LSB | 0.036 LSB | ss_hot, low-power, sample 7 | extracted core |
-| inl | \|INL\|, endpoint fit | <= 1 LSB (stretch 0.5) | 0.373 LSB | ss_hot, low-power, sample 7 | extracted core |
-| monotonic | smallest step | >= 0 LSB | 0.964 LSB | ss_hot, low-power, sample 7 | extracted core |
-| zero_code | \|VOUT(0) - 0.3 V\| | <= 20 mV | 6.42 mV | ss_hot, fast, sample 7 | extracted core |
-| settle_fast | settling 0-255-0, fast | <= 2 us | 0.906 us | ss_hot | extracted core |
+| dnl | \|DNL\| | <= 0.5 LSB | 0.032 LSB | ss_hot, low-power, sample 6 | extracted core |
+| inl | \|INL\|, endpoint fit | <= 1 LSB (stretch 0.5) | 0.579 LSB | ss_hot, low-power, sample 6 | extracted core |
+| monotonic | smallest step | >= 0 LSB | 0.970 LSB | ss_hot, low-power, sample 6 | extracted core |
+| zero_code | \|VOUT(0) - 0.3 V\| | <= 20 mV | 3.55 mV | ss_hot, fast, sample 3 | extracted core |
+| settle_fast | settling 0-255-0, fast | <= 2 us | 0.902 us | ss_hot | extracted core |
 | settle_lp | settling 0-255-0, low-power | <= 20 us | 4.50 us | ss_hot | extracted core |
-| psrr_10k | supply rejection, 10 kHz | >= 45 dB | 54.9 dB | ss_hot | extracted core |
-| psrr_1m | supply rejection, 1 MHz | >= 20 dB | 35.3 dB | ff_cold | extracted core |
+| psrr_10k | supply rejection, 10 kHz | >= 45 dB | 53.1 dB | ss_hot | extracted core |
+| psrr_1m | supply rejection, 1 MHz | >= 20 dB | 26.3 dB | ss_hot | extracted core |
 | current_fast | current, fast | <= 170 uA | 109.1 uA | tt | extracted core |
 | current_lp | current, low-power | <= 60 uA | 34.1 uA | tt | extracted core |
-| pm_iso | phase margin, isolation buffers | >= 55 deg | 73.2 deg | ff_cold, low-power, E at code 127 | extracted core |
-| pm_out | phase margin, output buffer | >= 55 deg | 71.5 deg | ff_cold, fast, code 248 | extracted core |
+| pm_iso | phase margin, isolation buffers | >= 55 deg | 73.1 deg | ff_cold, low-power | extracted core |
+| pm_out | phase margin, output buffer | >= 55 deg | 71.5 deg | ff_cold, fast | extracted core |
 | function_tt | whole-circuit error, tt | <= 20 mV | 0.46 mV | tt | extracted core |
-| function | whole-circuit error | <= 20 mV | 1.13 mV | ss_hot | extracted core |
-| disturb | disturbance, 50 mV 10 MHz on VDD (stretch) | <= 1 LSB | 0.788 LSB | ss_cold | extracted core |
-| speed_to_fast | recovery after FAST rises, codes 0, 128, 255 (own row) | <= 2 us | 0.128 us | ff_cold | extracted core |
+| function | whole-circuit error | <= 20 mV | 1.12 mV | ss_hot | extracted core |
+| disturb | disturbance, 50 mV 10 MHz on VDD, codes 0, 128, 255 (stretch) | <= 1 LSB | 1.060 LSB, missed | ss_cold, code 255 | extracted core |
+| speed_to_fast | recovery after FAST rises, codes 0, 128, 255 (own row) | <= 2 us | 0.129 us | ff_cold | extracted core |
 | speed_to_lp | recovery after FAST falls, codes 0, 128, 255 (own row) | <= 20 us | 0.033 us | ff_cold | extracted core |
 | speed_peak | peak excursion at a speed change (own row) | <= 1 LSB | 0.573 LSB | ff_cold | extracted core |
-| model_settle | model settling against transistors | <= 15 % | 9.85 % | tt, fast fall | model against extracted core |
-| model_static | model static output against transistors, 16 codes | <= 0.5 LSB | 0.011 LSB | ss_hot | model against extracted core |
-| model_inl | INL of the fitted model, 256 codes (own row) | <= 1 LSB | 0.005 LSB | ss_hot | model |
+| enable_over | overshoot after EN rises, codes 0, 128, 255 (own row) | <= 1 LSB | 0.017 LSB | ff_cold | extracted core |
+| well_forward | tail-to-well forward voltage, 1 us supply ramp (own row) | <= 0.3 V | 0.171 V | ss_cold | extracted core |
+| sweep_end | one-code step error at the end of 200 ns (own row) | <= 0.5 LSB | 0.350 LSB | tt, 96 to 95 window | extracted core |
+| sweep_peak | one-code step excursion (own row) | <= 1 LSB | 1.220 LSB, missed | ss_cold, 96 to 95 window | extracted core |
+| fast_wait | settling of 0-255-0, 5 us after FAST rises (own row) | <= 2 us | 1.468 us | ss_hot | extracted core |
+| model_settle | model settling against transistors | <= 15 % | 11.3 % | tt | model against extracted core |
+| model_static | model static output against transistors, 16 codes | <= 0.5 LSB | 0.035 LSB | ff_cold | model against extracted core |
+| model_inl | INL of the fitted model, 256 codes (own row) | <= 1 LSB | 0.029 LSB | ff_cold | model |
 
 In the same run all three planted faults were caught. The decoder fault (`tests/faults/dec_xor_phase.patch`, the XOR
-of fine bit 3 with k0 in the wrong phase) turned function_tt from met to missed, and the output buffer fault
-(`tests/faults/obuf_plate_on_out.patch`, both plates of the low-power capacitor at OUT in fast mode) turned
-speed_peak from met to missed. The fine-string fault (`tests/faults/fstring_length_typo.patch`, one unit typed
-ten times too long) turned the model's own INL row, model_inl, from met to missed: 3.19 LSB at every corner.
+of fine bit 3 with k0 in the wrong phase) turned function_tt from met to missed (37.9 mV), and the output buffer
+fault (`tests/faults/obuf_plate_on_out.patch`, both plates of the low-power capacitor at OUT in fast mode) turned
+speed_peak from met to missed (17.4 to 27.5 LSB). The fine-string fault (`tests/faults/fstring_length_typo.patch`,
+one unit typed ten times too long) turned the model's own INL row, model_inl, from met to missed: 3.19 LSB at every
+corner.
 
 The drawn core signs off alone in `signoff run signoff/blatap_core.toml` at the same commit: SIGNOFF PASS, with
-DRC clean, LVS matched, and a worst tap INL (`core_taps`, limit 1 LSB) of 0.435 LSB at ss_hot, low-power,
-sample 5. Its planted layout fault (`tests/faults/core_swapped_inputs.patch`, the tree outputs routed to the
-wrong buffers) fails LVS.
+DRC clean, LVS matched, and a worst tap INL (`core_taps`, limit 1 LSB) of 0.337 LSB. Its planted layout fault
+(`tests/faults/core_swapped_inputs.patch`, the tree outputs routed to the wrong buffers) fails LVS.
 
-CI took 1360 s on 8 cores at commit ab5afcb (`bash .ci/run` on a clean clone), with the two configurations run
-side by side: 1339 s for `signoff/blatap.toml` and 355 s for `signoff/blatap_core.toml` alongside it. A second run at
-commit 1f1c3f7 gave the same figures and took 1783 s (1760 s and 448 s), so the time varies by about a quarter
-between runs on this machine. The last run before the model bench, at 37a7965 without the sparse solver, took 1862 s for `signoff/blatap.toml`. Most of
-the time goes to the 64 linearity runs, whose DC sweeps still fall back on gmin stepping at some codes (see the
-design failures note), and the whole DAC is now solved with KLU, which took a fifth off those sweeps.
+CI took 2687 s on 8 cores at commit b49d7fa (`bash .ci/run` on a clean clone), with the two configurations run
+side by side: 2667 s for `signoff/blatap.toml` and 350 s for `signoff/blatap_core.toml` alongside it. That is over
+the 30 minutes that CI should keep to. Earlier runs took 1360 s (ab5afcb) and 1783 s (1f1c3f7). Most of the time
+goes to the 64 linearity runs (14387 s of one core in all, up to 634 s each), whose DC sweeps fall back on gmin
+stepping at most codes since the even-tap index decoder came in (see the design failures note). The new rows'
+benches took 1362 s of one core together (sweep 728 s, well_ramp 259 s, enable 257 s, fast_wait 118 s), and the
+disturbance bench, now at three codes, 1197 s.
 
 The isolation and output buffers have their own benches, `iso_block` and `obuf_block`. Their figures at the
 four corners are in `doc/block_runs.md` (`make blocks`, schematic). The benches at the crossings of the

@@ -150,12 +150,12 @@ value at the end of each hold instead. Data from `spec/speed_step/tt` of the sig
 A training sweep steps the code by one LSB every 200 ns in fast mode, so that 256 codes take 51.2 us, and starts
 at least 5 us after FAST rises. The `sweep` rows hold one-code steps up and down through windows around every
 kind of segment change (both ends, the odd shared taps T1, T3 and T15, the even shared taps T2 and T6, and
-mid-scale) at the four corners. The error at the end of each period is at most 0.34 LSB (`sweep_end`, limit
-0.5 LSB). The excursion outside the band between the old and new levels is at most 1.22 LSB at ss_cold and
-1.16 LSB at tt, at a down-step across an even shared tap, against the 1 LSB of the `sweep_peak` row, which stands in
-the pending list. These figures come from `signoff sim signoff/blatap.toml sweep --corner tt,ss_cold,ss_hot,ff_cold`
-at commit 7c14f6b (extracted core), given in the training sweep on transistors note with every step. At 150 ns
-the end-of-period error reaches 0.60 LSB at ss_hot.
+mid-scale) at the four corners. The error at the end of each period is at most 0.35 LSB (`sweep_end`, limit
+0.5 LSB). The excursion outside the band between the old and new levels reaches 1.22 LSB at ss_cold and
+1.07 LSB at ff_cold, at a down-step across the even shared tap T6, against the 1 LSB of the `sweep_peak` row,
+which stands in the pending list (0.93 LSB at tt, 0.82 LSB at ss_hot). These figures come from the CI sign-off
+run at commit b49d7fa (extracted core). Every step at tt is in the training sweep note on every step. At 150 ns
+the end-of-period error reaches 0.60 LSB at ss_hot (training sweep on transistors note, commit 7c14f6b).
 
 The code pins are not registered, so for the length of any skew between them the trees see another code. An
 integrator must keep D0..D6 within 0.5 ns of each other, and D7 between 1 ns early and no later than the other
@@ -167,11 +167,12 @@ since.
 ## Enable and supply ramp
 
 When EN rises after a long disabled state, VOUT rises from below to its level with no overshoot past 1 LSB
-(`enable_over`, codes 0, 128 and 255 in both speeds, 0.002 LSB at worst over the four corners at commit ebc3249),
+(`enable_over`, codes 0, 128 and 255 in both speeds, 0.017 LSB at worst, ff_cold, in the CI sign-off run at commit
+b49d7fa),
 and settles within 1.0 to 1.5 us in fast mode and 4.7 to 6.8 us in low-power mode. While disabled, each isolation
 buffer's second-stage gate is parked at its mirror. During a supply ramp of 1 us with EN high, each input pair's
 filtered well is held to VDD through a bypass switch until a power-on node rises, and the tails' junctions to
-their wells stay at 0.14 to 0.17 V (`well_forward`, limit 0.3 V, four corners, commit edc53d9).
+their wells stay at 0.14 to 0.17 V (`well_forward`, limit 0.3 V, four corners, the same run).
 
 ## Supply current
 

@@ -1,10 +1,11 @@
 # One-code step excursion
 
 The `sweep_peak` row holds the excursion of a one-code step outside the band between the old and new settled
-levels to 1 LSB, in fast mode at the four corners, at the 200 ns period of the `sweep` rows. Its worst figure is
-1.22 LSB at ss_cold, at 96 to 95 (1.11 LSB at 128 to 127), with the even-tap index decoder and its 21 fF
-compensation units (commit 7c14f6b, extracted core). tt reads 1.16 LSB at 96 to 95, ss_hot 0.74 LSB and ff_cold
-0.995 LSB. Every miss is a down-step across an even shared tap. The row stands in the pending list.
+levels to 1 LSB, in fast mode at the four corners, at the 200 ns period of the `sweep` rows. In the CI sign-off
+run at commit b49d7fa, with the even-tap index decoder and its 21 fF compensation units on the extracted core, it
+reads 1.22 LSB at ss_cold and 1.07 LSB at ff_cold in the window around 96 (a down-step across the even shared tap
+T6), 0.93 LSB at tt and 0.82 LSB at ss_hot, and 1.12 LSB at ss_cold in the mid-scale window. Every miss is a
+down-step across an even shared tap. The row stands in the pending list.
 
 Every figure is from the whole DAC with the extracted core and the other blocks from their schematics, by
 
