@@ -13,7 +13,7 @@ CONFIGURATION = ROOT / "signoff" / "blatap.toml"
 CIRCUITS = ROOT / "circuits"
 TOP = "blatap"
 DRAWN = "blatap_core"
-WHERE = re.compile(r"^(?P<corner>\S+)(?: speed=(?P<speed>[01]))?(?: sample (?P<sample>\d+))?$")
+WHERE = re.compile(r"^(?P<corner>\S+)(?: speed=(?P<speed>[01]))?(?: sample (?P<sample>\d+))?(?: \w+=\S+)*$")  # rows with at
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
 

@@ -34,7 +34,8 @@ and MIM capacitors, and the range is -40 to 105 C.
 ## Performance in both speeds
 
 The figures in this section come from the sign-off run that CI makes, `bash .ci/run` on a clean clone at
-commit ab5afcb, which runs `signoff run signoff/blatap.toml` and ended SIGNOFF PASS. Every bench simulates the drawn core (the coarse
+commit b49d7fa, which runs `signoff run signoff/blatap.toml` and ended SIGNOFF OPEN, with the project's own
+`sweep_peak` row in the pending list. Every bench simulates the drawn core (the coarse
 string, both coarse trees and both isolation buffers) from its extracted layout with capacitance only, and the
 fine string, fine tree, decoder, output buffer and bias block from their schematics with estimated wire loads.
 Every transistor figure in the two tables below is therefore from the extracted core and schematic blocks.
@@ -54,42 +55,52 @@ speed, and the other rows run without mismatch.
 
 Each row gives the least and greatest value over the corners and samples, and the mean at tt (over its eight
 samples where the row has them). The rows and limits are locked with the specification, except the three
-speed-change rows and model_inl, which the project adds in its own configuration. `python3 scripts/datasheet_table.py
+speed-change rows, enable_over, well_forward, the two sweep rows, fast_wait and model_inl, which the project adds
+in its own configuration. `python3 scripts/datasheet_table.py
 build/signoff` generated both tables from that run.
 
 | figure | row | fast limit | fast min | fast tt | fast max | low-power limit | low-power min | low-power tt | low-power max |
 |---|---|---|---|---|---|---|---|---|---|
-| \|DNL\| over all 256 codes | `dnl` | <= 0.5 LSB | 0.0136 | 0.0222 | 0.034 | <= 0.5 LSB | 0.012 | 0.0228 | 0.0359 |
-| \|INL\| after an endpoint fit | `inl` | <= 1 LSB | 0.108 | 0.252 | 0.358 | <= 1 LSB | 0.109 | 0.257 | 0.373 |
-| \|INL\| after an endpoint fit, stretch | `inl_stretch` | <= 0.5 LSB | 0.108 | 0.252 | 0.358 | <= 0.5 LSB | 0.109 | 0.257 | 0.373 |
-| smallest step between adjacent codes | `monotonic` | >= 0 LSB | 0.966 | 0.98 | 0.989 | >= 0 LSB | 0.964 | 0.98 | 0.99 |
-| \|VOUT(0) - 0.3 V\| | `zero_code` | <= 20 mV | 0.258 | 2.46 | 6.42 | <= 20 mV | 0.218 | 2.06 | 5.32 |
-| settling of 0-255-0 steps to 0.5 LSB | `settle_fast, settle_lp` | <= 2 us | 0.586 | 0.733 | 0.906 | <= 20 us | 2.97 | 3.66 | 4.5 |
+| \|DNL\| over all 256 codes | `dnl` | <= 0.5 LSB | 0.0142 | 0.0217 | 0.0283 | <= 0.5 LSB | 0.0133 | 0.0219 | 0.0321 |
+| \|INL\| after an endpoint fit | `inl` | <= 1 LSB | 0.147 | 0.262 | 0.513 | <= 1 LSB | 0.134 | 0.265 | 0.579 |
+| \|INL\| after an endpoint fit, stretch | `inl_stretch` | <= 0.5 LSB | 0.147 | 0.262 | 0.513 | <= 0.5 LSB | 0.134 | 0.265 | 0.579 |
+| smallest step between adjacent codes | `monotonic` | >= 0 LSB | 0.975 | 0.981 | 0.989 | >= 0 LSB | 0.97 | 0.981 | 0.989 |
+| \|VOUT(0) - 0.3 V\| | `zero_code` | <= 20 mV | 0.0247 | 1.79 | 3.55 | <= 20 mV | 0.0107 | 1.69 | 3.09 |
+| settling of 0-255-0 steps to 0.5 LSB | `settle_fast, settle_lp` | <= 2 us | 0.586 | 0.73 | 0.901 | <= 20 us | 2.97 | 3.66 | 4.5 |
 | current, reference and bias included, code 255 | `current_fast, current_lp` | <= 170 uA | 109 | 109 | 109 | <= 60 uA | 34.1 | 34.1 | 34.1 |
-| phase margin, isolation buffers | `pm_iso` | >= 55 deg | 93.5 | 97.5 | 104 | >= 55 deg | 73.2 | 76.3 | 81.5 |
+| phase margin, isolation buffers | `pm_iso` | >= 55 deg | 94.9 | 98.7 | 107 | >= 55 deg | 73.1 | 76.1 | 81.3 |
 | phase margin, output buffer | `pm_out` | >= 55 deg | 71.5 | 78.1 | 83.6 | >= 55 deg | 75.3 | 77.3 | 79.8 |
-| recovery to 0.5 LSB after a change into this speed | `speed_to_fast, speed_to_lp` | <= 2 us | 0 | 0 | 0.128 | <= 20 us | 0 | 0 | 0.0332 |
+| recovery to 0.5 LSB after a change into this speed | `speed_to_fast, speed_to_lp` | <= 2 us | 0 | 0 | 0.129 | <= 20 us | 0 | 0 | 0.0332 |
 
 | figure | row | speed | limit | min | tt | max |
 |---|---|---|---|---|---|---|
-| supply rejection at 10 kHz, code 128 | `psrr_10k` | fast | >= 45 dB | 54.9 | 56.6 | 58.1 |
-| supply rejection at 1 MHz, code 128 | `psrr_1m` | fast | >= 20 dB | 35.3 | 35.8 | 36.1 |
-| disturbance, 50 mV 10 MHz on VDD, stretch | `disturb` | fast | <= 1 LSB | 0.576 | 0.653 | 0.788 |
+| supply rejection at 10 kHz, code 128 | `psrr_10k` | fast | >= 45 dB | 53.1 | 55 | 56.6 |
+| supply rejection at 1 MHz, code 128 | `psrr_1m` | fast | >= 20 dB | 26.3 | 27.4 | 28.5 |
+| disturbance, 50 mV 10 MHz on VDD, stretch | `disturb` | fast | <= 1 LSB | 0.663 | 0.77 | 1.06 |
 | whole-circuit error, tt row | `function_tt` | both | <= 20 mV | 0.456 | 0.456 | 0.456 |
-| whole-circuit error | `function` | both | <= 20 mV | 0.249 | 0.456 | 1.12 |
-| peak excursion at a speed change | `speed_peak` | both | <= 1 LSB | 0.423 | 0.465 | 0.573 |
-| model settling against the transistors' | `model_settle` | both | <= 15 % | 2.85 | 9.85 | 9.85 |
-| model static output against the transistors' | `model_static` | both | <= 0.5 LSB | 0.00769 | 0.00898 | 0.0106 |
-| INL of the fitted model, all 256 codes | `model_inl` | both | <= 1 LSB | 0.00122 | 0.00222 | 0.00536 |
+| whole-circuit error | `function` | both | <= 20 mV | 0.241 | 0.456 | 1.12 |
+| peak excursion at a speed change | `speed_peak` | both | <= 1 LSB | 0.422 | 0.465 | 0.573 |
+| overshoot after EN rises, codes 0, 128 and 255 | `enable_over` | both | <= 1 LSB | 0.00171 | 0.0115 | 0.0169 |
+| tail-to-well forward voltage, 1 us supply ramp | `well_forward` | both | <= 300 mV | 140 | 152 | 171 |
+| one-code step error at the end of 200 ns | `sweep_end` | fast | <= 0.5 LSB | 0.00619 | 0.194 | 0.349 |
+| one-code step excursion outside the two levels | `sweep_peak` | fast | <= 1 LSB | 0.061 | 0.512 | 1.22 |
+| settling 5 us after FAST rises | `fast_wait` | fast | <= 2 us | 0.847 | 1.13 | 1.47 |
+| model settling against the transistors' | `model_settle` | both | <= 15 % | 2.72 | 11.3 | 11.3 |
+| model static output against the transistors' | `model_static` | both | <= 0.5 LSB | 0.0106 | 0.0157 | 0.0347 |
+| INL of the fitted model, all 256 codes | `model_inl` | both | <= 1 LSB | 0.00514 | 0.0207 | 0.0295 |
 
 Note the following about these rows:
 
 - The current rows are specified at tt only. They are read at code 255, where the load draws the most.
 - A recovery of 0 us means that VOUT never left the 0.5 LSB band of the held code.
-- Stretch rows are printed and gate nothing. Both are met.
-- Every row is met. The three planted faults were caught in the same run: the decoder fault by function_tt
-  (37.9 mV), the output buffer fault by speed_peak (17.4 to 27.8 LSB) and the fine-string fault by model_inl
-  (3.19 LSB at every corner).
+- Stretch rows are printed and gate nothing. The INL stretch row is missed by one of the eight mismatch samples
+  (sample 6, 0.50 to 0.58 LSB at every corner and speed), and the disturbance stretch row at code 255, ss_cold
+  (1.060 LSB). Both stand in the pending list.
+- The sweep rows run fast mode only, in windows of four codes around each kind of segment change. sweep_peak is
+  missed at ss_cold (1.22 LSB) and ff_cold (1.07 LSB) and stands in the pending list. Every other row is met.
+- The three planted faults were caught in the same run: the decoder fault by function_tt (37.9 mV), the output
+  buffer fault by speed_peak (17.4 to 27.5 LSB) and the fine-string fault by model_inl (3.19 LSB at every
+  corner).
 
 The benches at the crossings of the specification's ranges and at sf and fs are in the crossing runs note, and
 the code-0 output over 30 mismatch samples is in the zero-code spread note.
@@ -196,7 +207,7 @@ run it. No disabled current at the four sign-off corners is recorded.
 
 ## Area
 
-The drawn core measures 22671 um2, as `signoff run signoff/blatap_core.toml` reported it in the same CI run
+The drawn core measures 24653 um2, as `signoff run signoff/blatap_core.toml` reported it in the same CI run
 (drawn layout). That configuration signs the core off alone: DRC clean, LVS matched, and its tap INL row met.
 
 ![blatap_core as drawn](img/blatap_core.png)
@@ -208,13 +219,13 @@ by the same `python3 scripts/datasheet_table.py build/signoff`.
 
 | block | device area (um2) | area (um2) | source |
 |---|---|---|---|
-| `blatap_dec` | 68 | 138 | estimate |
-| `blatap_bias` | 6555 | 13437 | estimate |
-| `blatap_core` | 11060 | 22671 | drawn |
-| `blatap_fstring` | 693 | 1421 | estimate |
+| `blatap_dec` | 223 | 456 | estimate |
+| `blatap_bias` | 6555 | 13428 | estimate |
+| `blatap_core` | 12035 | 24653 | drawn |
+| `blatap_fstring` | 693 | 1420 | estimate |
 | `blatap_ftree` | 78 | 159 | estimate |
-| `blatap_obuf` | 4239 | 8689 | estimate |
-| `blatap` | 22692 | 46515 | estimate |
+| `blatap_obuf` | 4239 | 8683 | estimate |
+| `blatap` | 23823 | 48799 | estimate |
 
 The bias block is the largest of the estimated blocks because its filter holds two 3 pF capacitors and two
 800 kOhm resistors.
