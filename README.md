@@ -107,8 +107,9 @@ placed symmetrically about the middle of the array, so a linear gradient changes
 amount, and the string lies between dummy units inside a VSS guard ring. Two banks of MIM capacitors, below the
 odd tree and above the even tree, couple each tree's select lines into its output, so that the charge of a
 two-tap step comes from the lines and not from the string. `make layout` writes
-`build/layout/blatap_core.gds`, which is never committed. Its area is 23157 um2, as
-`signoff run signoff/blatap_core.toml` reported it at commit f79ff7f. Every bench of `signoff/blatap.toml`
+`build/layout/blatap_core.gds`, which is never committed. Its area is 24653 um2, as
+`signoff run signoff/blatap_core.toml` reported it in the CI run at commit b49d7fa. Each isolation buffer's input
+pair has a dummy finger at each end, tied to the pair's filtered well, and a VSS P+ ring surrounds that well. Every bench of `signoff/blatap.toml`
 simulates the core from its extraction (capacitance only), and `signoff/blatap_core.toml` signs the core off
 alone with DRC, LVS and the `core_taps` row. `scripts/kit_rules.py` measures the kit's latch-up tie distance
 (LU.b) and the space beside wide metal on the same GDS. The picture is made by `scripts/plot_layout.py`
