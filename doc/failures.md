@@ -131,9 +131,10 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   two ff_cold low-power samples, which took 621 and 668 s (`signoff sim signoff/blatap.toml linearity --corner
   ff_cold --samples 2 --at speed=0`, run beside a copy of the bench with itl2 of 200, which kept 221 and 227
   steppings and took over 900 s). The 64 runs of the CI sign-off took 14387 s of one core, and CI took 2687 s
-  against 1360 to 1783 s before. The new decoder has about three times the devices of the old one, with
-  pass-gate muxes whose data inputs are other decoder nodes and slow first inverters on every E and G line, so
-  more select pairs reach their levels in different iterations. Not fixed; the README gives the CI time.
+  against 1360 to 1783 s before. The cause was not traced. The new decoder has about three times the devices of
+  the old one, with pass-gate muxes whose data inputs are other decoder nodes and slow first inverters on every E
+  and G line, which gives the select pairs more ways to reach their levels in different iterations. Not fixed, and
+  the README gives the CI time.
 
 ## Output buffer: low-power capacitor closed with the wrong charge
 - Seen in the `speed_step` bench at tt: with code 255 held, VOUT fell by 509 mV (109 LSB) when FAST fell and took
