@@ -171,7 +171,7 @@ to OUT, and the stability bench opens each loop at that wire with its real loads
 
 | command | what it does |
 |---|---|
-| `make` | simulates the whole DAC at tt (every bench, linearity with two mismatch samples) and prints the figures |
+| `make` | draws the core, simulates the whole DAC at tt (every bench with a row, the model, linearity with two mismatch samples) and prints every row; 458 s on 8 cores from a fresh clone of de2c3ed with an empty HOME |
 | `make test` | checks the generated files, runs the unit tests, draws the core, measures the kit's rules on it, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws `blatap_core` and writes `build/layout/blatap_core.gds` |
 | `make kit_rules` | measures LU.b and the wide-metal spacing on the drawn core |

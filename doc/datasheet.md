@@ -203,7 +203,9 @@ With EN held low through a supply ramp, VDD draws 0.51 to 1.11 uA and VOUT stays
 ff_hot_low and ss_cold_high (extracted core, schematic blocks, from
 `signoff sim signoff/outside_ci/crossings.toml disabled --corner sf,fs,ff_hot_low,ss_cold_high --samples 0` on
 the circuits of commit ff944b1 with the bench of 575bcdf, given in the crossings note). The `disabled` bench has no row and the sign-off run does not
-run it. No disabled current at the four sign-off corners is recorded.
+run it. No disabled current at the four sign-off corners is recorded. Since the isolation buffers park their
+second-stage gates while disabled, VDD draws 2.25 uA at tt with EN low (the `disabled` bench in `make` at commit
+de2c3ed, extracted core), against 0.75 uA before.
 
 ## Area
 

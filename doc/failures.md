@@ -254,6 +254,8 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
 - Cause: `tt` did not depend on `layout`, and CI runs `make test`, never `make`, so the miss was not seen.
 - Fix: `tt` builds the layout first, runs the model bench with the others and prints every row. On a fresh clone
   of commit 02224bb with an empty HOME, `make JOBS=2` ran through in 10 min 16 s on a loaded machine.
+  With the new benches in it, `make` took 458 s on 8 cores from a fresh clone of de2c3ed, and every row printed
+  was met.
 
 ## Coarse trees: glitch at every shared tap
 - Seen in the `carry` bench (one-code steps across the boundaries 15, 31, 127 and 239, fast mode, tt, extracted
