@@ -205,7 +205,7 @@ ff_hot_low and ss_cold_high (extracted core, schematic blocks, from
 the circuits of commit ff944b1 with the bench of 575bcdf, given in the crossings note). The `disabled` bench has no row and the sign-off run does not
 run it. No disabled current at the four sign-off corners is recorded. Since the isolation buffers park their
 second-stage gates while disabled, VDD draws 2.25 uA at tt with EN low (the `disabled` bench in `make` at commit
-de2c3ed, extracted core), against 0.75 uA before.
+de2c3ed, extracted core), against 0.75 uA in the same bench on the circuits of commit 02224bb.
 
 ## Area
 
