@@ -14,12 +14,23 @@ proc place {dev name x y args} {
 proc rect {layer x1 y1 x2 y2} { box $x1 $y1 $x2 $y2; paint $layer }
 proc pin {name layer x y} { box $x $y $x $y; label $name c $layer; port make }
 
+# Via array of nx by ny cuts. Magic cuts a contact area into 0.19 um squares at a 0.41 um pitch, so the area
+# is 0.41 n - 0.21 um wide for n cuts; the metal on both sides encloses it by 0.05 um.
+proc via_array {cut lower upper x y nx ny} {
+    set hx [expr {(0.41 * $nx - 0.21) / 2.0}]
+    set hy [expr {(0.41 * $ny - 0.21) / 2.0}]
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x - $hx - 0.05}] [expr {$y - $hy - 0.05}] [expr {$x + $hx + 0.05}] [expr {$y + $hy + 0.05}]
+    }
+    rect $cut [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
 source layout/coarse.tcl
 source layout/iso.tcl
 
 # ROUTING HELPERS
 # Wires between the cells run on Metal4 (signals, VDD) and Metal5 (VSS), which the cells leave free in the
-# channel between them. Signals take one cut; supplies take a 2 x 2 array (coarse::via_array).
+# channel between them. Signals take one cut; supplies take a 2 x 2 array (via_array).
 proc via3 {x y} {
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -109,7 +120,7 @@ lassign [at_isoe VDD] ex ey
 vwire m4 $vdd_x $cy $ey 2.0
 foreach {x y} [list $cx $cy $ox $oy $ex $ey] {
     hwire m4 $x $vdd_x $y 0.8
-    coarse::via_array via3 m3 m4 $x $y 2 2
+    via_array via3 m3 m4 $x $y 2 2
 }
 
 # VSS ON METAL5
@@ -119,8 +130,8 @@ lassign [at_isoe VSS] ex ey
 vwire m5 $vss_x $oy $ey 2.0
 foreach {x y} [list $cx $cy $ox $oy $ex $ey] {
     hwire m5 $x $vss_x $y 0.8
-    coarse::via_array via3 m3 m4 $x $y 2 2
-    coarse::via_array via4 m4 m5 $x $y 2 2
+    via_array via3 m3 m4 $x $y 2 2
+    via_array via4 m4 m5 $x $y 2 2
 }
 
 # PORTS

@@ -75,17 +75,6 @@ proc coarse::via2 {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Via array of nx by ny cuts. Magic cuts a contact area into 0.19 um squares at a 0.41 um pitch, so the area
-# is 0.41 n - 0.21 um wide for n cuts; the metal on both sides encloses it by 0.05 um.
-proc coarse::via_array {cut lower upper x y nx ny} {
-    set hx [expr {(0.41 * $nx - 0.21) / 2.0}]
-    set hy [expr {(0.41 * $ny - 0.21) / 2.0}]
-    foreach layer [list $lower $upper] {
-        rect $layer [expr {$x - $hx - 0.05}] [expr {$y - $hy - 0.05}] [expr {$x + $hx + 0.05}] [expr {$y + $hy + 0.05}]
-    }
-    rect $cut [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
-
 # vertical Metal2
 proc coarse::run {x y1 y2} {
     rect m2 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
@@ -472,15 +461,15 @@ proc coarse_draw {} {
         rect nwell $wl $y1 $wr $y2
         coarse::tie n [expr {$wl + 0.62}] [expr {$wr - 0.62}] $tie
         rect m1 [expr {$wr - 0.62}] [expr {$tie - 0.15}] [expr {$strap_vdd + 0.4}] [expr {$tie + 0.15}]
-        coarse::via_array via1 m1 m2 $strap_vdd $tie 2 2
+        via_array via1 m1 m2 $strap_vdd $tie 2 2
     }
     foreach tie [list [expr {$e2 + 1.25}] [expr {$f2 - 1.25}]] {
         coarse::tie p $wl $wr $tie
         rect m1 $wr [expr {$tie - 0.15}] [expr {$strap_vss + 0.4}] [expr {$tie + 0.15}]
-        coarse::via_array via1 m1 m2 $strap_vss $tie 2 2
+        via_array via1 m1 m2 $strap_vss $tie 2 2
     }
     for {set y [expr {$yb - $coarse::half}]} {$y < $ya + $coarse::head} {set y [expr {$y + 6.0}]} {
-        coarse::via_array via1 m1 m2 $strap_vss $y 1 2
+        via_array via1 m1 m2 $strap_vss $y 1 2
     }
     rect m2 [expr {$strap_vss - 0.4}] 0 [expr {$strap_vss + 0.4}] $top
     rect m2 [expr {$strap_vdd - 0.4}] 0 [expr {$strap_vdd + 0.4}] $top
@@ -535,10 +524,10 @@ proc coarse_draw {} {
     set yvdd [expr {$yb - 4.0}]
     set yvss [expr {$yb - 2.0}]
     rect m3 [expr {$strap_vdd - 0.4}] [expr {$yvdd - 0.5}] $right [expr {$yvdd + 0.5}]
-    coarse::via_array via2 m2 m3 $strap_vdd $yvdd 2 2
+    via_array via2 m2 m3 $strap_vdd $yvdd 2 2
     pin VDD metal3 [expr {$right - 0.5}] $yvdd
     rect m3 [expr {$strap_vss - 0.4}] [expr {$yvss - 0.5}] $right [expr {$yvss + 0.5}]
-    coarse::via_array via2 m2 m3 $strap_vss $yvss 2 2
+    via_array via2 m2 m3 $strap_vss $yvss 2 2
     pin VSS metal3 [expr {$right - 0.5}] $yvss
 
     select top cell

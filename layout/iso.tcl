@@ -67,16 +67,6 @@ proc iso_trunk {x y1 y2 vias} {
     }
 }
 
-# Supply vias are 2 x 2 arrays (0.61 um contact area), or 1 x 2 on a 0.3 um trunk
-proc iso_via_array {layer x y {columns 2}} {
-    set metals [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}} $layer]
-    set half_x [expr {$columns == 2 ? 0.305 : 0.1}]
-    foreach metal $metals {
-        iso_pad $metal $x $y [expr {$half_x + 0.05}] 0.355
-    }
-    iso_pad $layer $x $y $half_x 0.305
-}
-
 # Via stack from a Metal2 pad up to Metal4
 proc iso_m2_to_m4 {x y} {
     iso_via via2 $x $y
@@ -85,7 +75,8 @@ proc iso_m2_to_m4 {x y} {
     iso_pad m4 $x $y 0.25 0.25
 }
 
-# Uses place, rect and pin of the calling script, and leaves blatap_iso as the edit cell
+# Supply vias are 2 x 2 arrays, or 1 x 2 on a 0.3 um trunk.
+# Uses place, rect, pin and via_array of the calling script, and leaves blatap_iso as the edit cell
 proc blatap_iso_draw {} {
     load blatap_iso
     box values 0 0 0 0
@@ -357,10 +348,10 @@ proc blatap_iso_draw {} {
     iso_trunk $vssr_x 0 [expr {$xm6_vss_y + 0.15}] [list 0.5]
 
     # supply arrays: trunks onto the rails, and the VDD trunk onto each bank row's source bus
-    iso_via_array via2 $vdd_x [expr {$height - 0.5}]
-    iso_via_array via2 $vssr_x 0.5
+    via_array via2 m2 m3 $vdd_x [expr {$height - 0.5}] 2 2
+    via_array via2 m2 m3 $vssr_x 0.5 2 2
     foreach y $bank_y {
-        iso_via_array via2 $vdd_x [expr {$y - 0.6}] 1
+        via_array via2 m2 m3 $vdd_x [expr {$y - 0.6}] 1 2
     }
 
     # WELL FILTER RESISTOR
@@ -511,7 +502,7 @@ proc blatap_iso_draw {} {
     set vss_m4 [expr {$by_x + 8.7}]
     iso_hwire m4 [expr {$by_s - 0.25}] [expr {$vdd_m4 + 0.15}] $by_y 0.5
     iso_vwire m4 $vdd_m4 [expr {$by_y - 0.25}] $height
-    iso_via_array via3 $vdd_m4 [expr {$height - 0.5}]
+    via_array via3 m3 m4 $vdd_m4 [expr {$height - 0.5}] 2 2
     set por_gate_y [expr {$by_y + 1.23}]
     foreach sign {1 -1} {
         rect m2 [expr {$by_x - 0.13}] [expr {$by_y + $sign * 1.075}] [expr {$by_x + 0.13}] [expr {$by_y + $sign * 1.75}]
@@ -541,7 +532,7 @@ proc blatap_iso_draw {} {
         iso_pad m4 $vss_m4 $bus_y 0.25 0.25
     }
     iso_vwire m4 $vss_m4 0.25 [expr {$pc_top + 0.25}]
-    iso_via_array via3 $vss_m4 0.5
+    via_array via3 m3 m4 $vss_m4 0.5 2 2
 
     # PORTS
     rect m3 0 [expr {$in_y - 0.6}] 1.2 [expr {$in_y + 0.6}]
