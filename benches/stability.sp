@@ -14,9 +14,13 @@ XFTREE VE F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 VO G0 G0B G1 G1B G2
 XOUT FI FBU vout IBOUT FS FSB ON ONB vdd 0 blatap_obuf
 
 * LOOP BREAKS
+* A series source from each amplifier's output (y) to its inverting input (x), and a shunt source into x
 VINJE FBE VE dc 0 ac 0
 VINJO FBO VO dc 0 ac 0
 VINJU FBU vout dc 0 ac 0
+IINJE 0 FBE dc 0 ac 0
+IINJO 0 FBO dc 0 ac 0
+IINJU 0 FBU dc 0 ac 0
 
 * REFERENCES, BIAS, LOAD
 VREFL srefl 0 0.3
@@ -46,72 +50,83 @@ RD7 sd7 d7 500
 
 .control
 * Vectors made before the first analysis live in the constant plot and outlive every later run.
-let code = 0
 let case = 0
-let loop = 0
-let pm = 0
-let iso_pm_deg = 360
-let out_pm_deg = 360
+let case_code = 0
+let case_loop = 0
+set wr_singlescale
+set wr_vecnames
+set appendwrite
 
 * CASES
-* E sourcing at code 255 and behind mid-scale taps at 127, O sourcing at 0 and at 143, output buffer at 0,
-* 248 (40 kOhm fine-tree source) and 255
-compose codes values 255 127 0 143 0 248 255
-compose loops values 1 1 2 2 3 3 3
-while case < 7
-  let code = codes[case]
-  let loop = loops[case]
-  alter vcode dc = $&code
+* Each buffer at both ends of the scale, behind a reference terminal and sourcing the fine string, and behind a
+* mid-scale tap (E at 127, O at 143); the output buffer at 0, 248 (40 kOhm fine-tree source) and 255
+compose codes values 0 255 127 0 255 143 0 248 255
+compose loops values 1 1 1 2 2 2 3 3 3
+while case < 9
+  let case_code = codes[case]
+  let case_loop = loops[case]
+  alter vcode dc = $&case_code
+
+  * voltage injection
+  if case_loop = 1
+    alter vinje acmag = 1
+  end
+  if case_loop = 2
+    alter vinjo acmag = 1
+  end
+  if case_loop = 3
+    alter vinju acmag = 1
+  end
+  ac dec 40 100 1g
+  if case_loop = 1
+    let vx = v(fbe)
+    let vy = v(ve)
+  end
+  if case_loop = 2
+    let vx = v(fbo)
+    let vy = v(vo)
+  end
+  if case_loop = 3
+    let vx = v(fbu)
+    let vy = v(vout)
+  end
+  set voltage_plot = $curplot
   alter vinje acmag = 0
   alter vinjo acmag = 0
   alter vinju acmag = 0
-  if loop = 1
-    alter vinje acmag = 1
-  end
-  if loop = 2
-    alter vinjo acmag = 1
-  end
-  if loop = 3
-    alter vinju acmag = 1
-  end
 
+  * current injection; the series source carries the current into y
+  if case_loop = 1
+    alter iinje acmag = 1
+  end
+  if case_loop = 2
+    alter iinjo acmag = 1
+  end
+  if case_loop = 3
+    alter iinju acmag = 1
+  end
   ac dec 40 100 1g
-  if loop = 1
-    let t = -v(ve)/v(fbe)
+  if case_loop = 1
+    let iy = i(vinje)
   end
-  if loop = 2
-    let t = -v(vo)/v(fbo)
+  if case_loop = 2
+    let iy = i(vinjo)
   end
-  if loop = 3
-    let t = -v(vout)/v(fbu)
+  if case_loop = 3
+    let iy = i(vinju)
   end
-  let tdb = db(t)
-  let tph = 180*cph(t)/pi
-  meas ac ugf when tdb=0 fall=1
-  meas ac crossing find tph at=ugf
-  let pm = 180 + crossing
-  if loop = 1
-    echo "pm_e_code$&code = $&pm"
-  end
-  if loop = 2
-    echo "pm_o_code$&code = $&pm"
-  end
-  if loop = 3
-    echo "pm_out_code$&code = $&pm"
-  end
-  if loop < 3
-    if pm < iso_pm_deg
-      let iso_pm_deg = pm
-    end
-  else
-    if pm < out_pm_deg
-      let out_pm_deg = pm
-    end
-  end
+  let ix = 1 - iy
+  alter iinje acmag = 0
+  alter iinjo acmag = 0
+  alter iinju acmag = 0
+
+  let vx = {$voltage_plot}.vx
+  let vy = {$voltage_plot}.vy
+  let loop = 0*real(frequency) + loops[case]
+  let code = 0*real(frequency) + codes[case]
+  wrdata stability.txt loop code vx vy ix iy
+  destroy all
   let case = case + 1
 end
-
-echo "iso_pm_deg = $&iso_pm_deg"
-echo "out_pm_deg = $&out_pm_deg"
 .endc
 .end

@@ -3,9 +3,9 @@ import os
 import sys
 from pathlib import Path
 
-from measure import MeasureError, core, linearity, settle
+from measure import MeasureError, core, linearity, settle, stability
 
-BENCHES = {"core": core, "linearity": linearity, "settle": settle}
+BENCHES = {"core": core, "linearity": linearity, "settle": settle, "stability": stability}
 
 
 def main(arguments):

@@ -217,10 +217,123 @@ def core_cases():
     }
 
 
+# STABILITY
+
+STAB_HEADER = "frequency loop code vx vx vy vy ix ix iy iy"
+LOOP_E, LOOP_O, LOOP_OUT = 1, 2, 3
+
+
+def loop_spec(gain, poles, zeros=(), rx=10e3, cx=20e-15, ry=4e3):
+    """Gain times (1 + s/zero) for each zero over (1 + s/pole) for each pole, in Hz, from x to y, with Rx || Cx
+    from x to ground and Ry in series with the amplifier's source."""
+    return {"gain": gain, "poles": poles, "zeros": zeros, "rx": rx, "cx": cx, "ry": ry}
+
+
+def amplifier(spec, frequency):
+    gain = spec["gain"]
+    for zero in spec["zeros"]:
+        gain *= 1 + 1j * frequency / zero
+    for pole in spec["poles"]:
+        gain /= 1 + 1j * frequency / pole
+    return gain
+
+
+def break_loads(spec, frequency):
+    zx = spec["rx"] / (1 + 2j * math.pi * frequency * spec["rx"] * spec["cx"])
+    return zx, spec["ry"]
+
+
+def true_loop_gain(spec, frequency):
+    zx, zy = break_loads(spec, frequency)
+    return amplifier(spec, frequency) * zx / (zx + zy)
+
+
+def injections(spec, frequency):
+    a = amplifier(spec, frequency)
+    zx, zy = break_loads(spec, frequency)
+
+    # Voltage injection: vx - vy = 1, and vy = -A vx + Zy iy with iy = -vx / Zx, so vx = 1 / (1 + A + Zy / Zx).
+    # Current injection: ix + iy = 1 into x at v, with ix = v / Zx and iy = (v + A v) / Zy.
+    vx = 1 / (1 + a + zy / zx)
+    v = 1 / (1 / zx + (1 + a) / zy)
+    return vx, vx - 1, v / zx, (1 + a) * v / zy
+
+
+def stab_frequencies(per_decade=20, low=1e3, decades=6):
+    return [low * 10 ** (k / per_decade) for k in range(decades * per_decade + 1)]
+
+
+def stab_block(loop, code, spec, frequencies=None):
+    lines = [STAB_HEADER]
+    for frequency in frequencies or stab_frequencies():
+        values = [frequency, loop, code]
+        for value in injections(spec, frequency):
+            values += [value.real, value.imag]
+        lines.append(" ".join(f"{value:.6g}" for value in values))
+    return lines
+
+
+# Phase margins with the loads in place. Tv alone reads at least 13 deg higher at the worst crossing.
+STAB_ONE = loop_spec(2000, [1e3, 3e6])                                  # 66.4 deg at 1.31 MHz
+STAB_LOW = loop_spec(2000, [1e3, 1.5e6])                                # 52.8 deg at 1.14 MHz
+STAB_THREE_FIRST = loop_spec(300, [1e3, 50e3, 50e6, 50e6], [500e3] * 3)  # 60.9, 235.3 and 113.4 deg
+STAB_THREE_LAST = loop_spec(70, [1e3, 20e6, 40e6, 40e6], [300e3] * 2)   # 110.3, 240.6 and 41.3 deg
+
+
+def stability_cases():
+    worst_first = stab_block(LOOP_E, 0, STAB_LOW) + stab_block(LOOP_O, 255, STAB_ONE)
+    worst_first += stab_block(LOOP_OUT, 0, STAB_LOW) + stab_block(LOOP_OUT, 255, STAB_ONE)
+    worst_last = stab_block(LOOP_E, 0, STAB_ONE) + stab_block(LOOP_O, 255, STAB_LOW)
+    worst_last += stab_block(LOOP_OUT, 0, STAB_ONE) + stab_block(LOOP_OUT, 255, STAB_LOW)
+
+    # Inputs that must fail, on five points a decade
+    coarse = stab_frequencies(per_decade=5)
+    iso = stab_block(LOOP_E, 0, STAB_ONE, coarse)
+    out = stab_block(LOOP_OUT, 255, STAB_LOW, coarse)
+
+    def replaced(lines, index, column, text):
+        fields = lines[index].split()
+        fields[column] = text
+        return lines[:index] + [" ".join(fields)] + lines[index + 1:]
+
+    code_changes = iso[:16] + [" ".join(line.split()[:2] + ["1"] + line.split()[3:]) for line in iso[16:]]
+    return {
+        "stab_one_crossing": ("E at code 0 and the output buffer at code 0, one crossing each",
+                              stab_block(LOOP_E, 0, STAB_ONE) + stab_block(LOOP_OUT, 0, STAB_LOW)),
+        "stab_worst_first_crossing": ("O at code 143 crossing 0 dB three times, worst at the first crossing",
+                                      stab_block(LOOP_O, 143, STAB_THREE_FIRST) + stab_block(LOOP_OUT, 248, STAB_ONE)),
+        "stab_worst_last_crossing": ("output buffer at code 255 crossing 0 dB three times, worst at the last crossing",
+                                     stab_block(LOOP_E, 127, STAB_ONE) + stab_block(LOOP_OUT, 255, STAB_THREE_LAST)),
+        "stab_worst_case_first": ("worse case first among the isolation and among the output loops", worst_first),
+        "stab_worst_case_last": ("worse case last among the isolation and among the output loops", worst_last),
+        "stab_comment_only": ("no data", []),
+        "stab_header_only": ("column names and no data", [STAB_HEADER]),
+        "stab_empty_case": ("column names with no data before those of the output buffer",
+                            iso + [STAB_HEADER] + out),
+        "stab_header_at_end": ("column names with no data after the last case", iso + out + [STAB_HEADER]),
+        "stab_no_header": ("first case without its column names", iso[1:] + out),
+        "stab_garbled": ("letter O in place of a zero in vx of E", replaced(iso, 10, 3, "0.6O5") + out),
+        "stab_nan": ("NaN in iy of the output buffer", iso + replaced(out, 10, 9, "nan")),
+        "stab_wrong_columns": ("ix and iy named in reverse order",
+                               iso + [STAB_HEADER.replace("ix ix iy iy", "iy iy ix ix")] + out[1:]),
+        "stab_duplicate": ("output buffer at code 255 written twice", iso + out + out),
+        "stab_code_changes": ("code of E turns from 0 to 1 at the 16th frequency", code_changes + out),
+        "stab_frequency_backwards": ("11th and 12th frequencies of E swapped",
+                                     iso[:11] + [iso[12], iso[11]] + iso[13:] + out),
+        "stab_no_output_loop": ("isolation loop only", iso),
+        "stab_no_isolation_loop": ("output loop only", out),
+        "stab_low_gain": ("E with a loop gain of -6 dB at DC",
+                          stab_block(LOOP_E, 0, loop_spec(0.7, [1e3]), coarse) + out),
+        "stab_high_end": ("E swept to 100 kHz only, below its crossing", iso[:12] + out),
+        "stab_positive_feedback": ("E with its amplifier's gain inverted",
+                                   stab_block(LOOP_E, 0, loop_spec(-2000, [1e3, 3e6]), coarse) + out),
+    }
+
+
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
     for file_name, cases in (("linearity.txt", linearity_cases()), ("settle.txt", settle_cases()),
-                             ("core.txt", core_cases())):
+                             ("core.txt", core_cases()), ("stability.txt", stability_cases())):
         for case, (about, lines) in cases.items():
             (folder / case).mkdir(parents=True, exist_ok=True)
             (folder / case / file_name).write_text("\n".join([GENERATED, f"# {about}"] + lines) + "\n")
