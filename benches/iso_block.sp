@@ -14,7 +14,9 @@ VIN SRC 0 dc 0.9 pulse(0.3 1.5 0.1u 5n 5n 1.5u 20u)
 RSRC SRC IN 35k
 
 * LOOP BROKEN IN PLACE
-VINJ FB OUT dc 0 ac 1
+* A series source from OUT to FB and a shunt source into FB, for Middlebrook's double injection
+VINJ FB OUT dc 0 ac 0
+IINJ 0 FB dc 0 ac 0
 
 * FINE STRING, FINE TREE AND WIRING
 * LOADREF follows the tap, so the string current stays about 0.47 uA during steps.
@@ -24,10 +26,11 @@ CLOAD OUT 0 1.5p
 IOUT 0 OUT dc 0 ac 0
 
 .control
-save out fb in vdd#branch
+save out fb in vdd#branch vinj#branch
 set gain_min = 1000
 set rout_max = 0
 set pm_fast = 1000
+set above_max = -1000
 set pm_lp = 1000
 set ugf_fast = 1e12
 set psrr_10k = 1000
@@ -62,11 +65,27 @@ foreach ib 2u 0.4u
       alter @iout[acmag] = 0
       alter @vdd[acmag] = 0
       ac dec 20 0.1 1g
-      let loop_db = db(-v(out)/v(fb))
-      let loop_pm = 180 + cph(-v(out)/v(fb))*180/pi
+      let tv = -v(out)/v(fb)
+      set voltage_plot = $curplot
+      alter @vinj[acmag] = 0
+      alter @iinj[acmag] = 1
+      ac dec 20 0.1 1g
+      let ti = i(vinj)/(1 - i(vinj))
+      let tv = {$voltage_plot}.tv
+      alter @iinj[acmag] = 0
+      let loop = (tv*ti - 1)/(tv + ti + 2)
+      let loop_db = db(loop)
+      let loop_pm = 180 + cph(loop)*180/pi
       meas ac gain find loop_db at=0.1
       meas ac ugf when loop_db=0 fall=1
       meas ac pm find loop_pm at=ugf
+
+      * The margin holds only while the loop gain stays below 0 dB past the first crossing.
+      let past = 1.05*ugf
+      meas ac above max loop_db from=$&past to=1g
+      if above > $above_max
+        set above_max = $&above
+      end
       if gain < $gain_min
         set gain_min = $&gain
       end
@@ -160,6 +179,7 @@ echo "gain_min_db = $gain_min"
 echo "rout_ohm = $rout_max"
 echo "pm_fast_deg = $pm_fast"
 echo "pm_lp_deg = $pm_lp"
+echo "above_db = $above_max"
 echo "ugf_fast_mhz = $&ugf_mhz"
 echo "psrr_10k_db = $psrr_10k"
 echo "psrr_1m_db = $psrr_1m"

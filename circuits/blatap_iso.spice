@@ -46,9 +46,11 @@ XMXOFF X ON VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.144p ad=0.144p ps=1.56u 
 XMXS X ONB MIR VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * COMPENSATION
-* RZ is far above 1/gm of XM6 (about 4.3 kOhm in fast mode). Its left-half-plane zero lands near the fast crossover
-* and wins back the phase that the mirror pole costs. In low-power mode the zero lies above the crossover.
-XRZ X ZC VSS rppd w=1u l=250u b=0               $ about 65 kOhm
+* Above the zero of RZ and CC (about 3 MHz) the fast loop gain levels off near gm1 x RZ / 2 and falls again only
+* around 20 MHz, where its phase passes -180 degrees. RZ keeps that level below 0 dB at ss_cold, where gm1 and RZ
+* are largest, so the loop crosses near 4 MHz. A longer RZ lets the loop cross at the end of that level with little
+* phase left, and a shorter one slows the two-tap steps of a training sweep.
+XRZ X ZC VSS rppd w=1u l=188u b=0               $ about 49 kOhm
 XCC ZC OUT cap_cmim w=27u l=27u                 $ about 1.1 pF
 
 .ends blatap_iso
