@@ -50,7 +50,7 @@ XMXS X ONB MIR VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=
 * around 20 MHz, where its phase passes -180 degrees. RZ keeps that level below 0 dB at ss_cold, where gm1 and RZ
 * are largest, so the loop crosses near 4 MHz. A longer RZ lets the loop cross at the end of that level with little
 * phase left, and a shorter one slows the two-tap steps of a training sweep.
-XRZ X ZC VSS rppd w=1u l=188u b=0               $ about 49 kOhm
+XRZ X ZC VSS rppd w=1u l=200u b=0               $ about 52 kOhm
 XCC ZC OUT cap_cmim w=27u l=27u                 $ about 1.1 pF
 
 .ends blatap_iso

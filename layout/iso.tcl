@@ -105,7 +105,7 @@ proc blatap_iso_draw {} {
     set rz_pitch 2.12
     set res_y 32.0
     set rw_length 57.7
-    set rz_length 37.6
+    set rz_length 40.0
 
     # trunks on Metal2
     set ib_x 2.0
