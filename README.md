@@ -143,7 +143,7 @@ the resistor corner.
 | `circuits/` | one subcircuit a file; `blatap_core` and `blatap` are the upper netlists |
 | `layout/` | the Magic Tcl scripts that draw `blatap_core` |
 | `benches/` | plain ngspice decks, one per figure group, and `fixture.inc` for the whole DAC |
-| `measure/` | DNL, INL, settling and the core's tap INL from the decks' data files, run as post scripts |
+| `measure/` | DNL, INL, settling, loop gain and the core's tap INL from the decks' data files, run as post scripts |
 | `model/` | the real-number model and its testbench, the model bench's fit and runs, the sweep and the yield |
 | `scripts/` | generators of the regular netlists and stimuli, the EXTBlock step, the kit-rule script and the layout picture |
 | `signoff/` | the sign-off configurations, the locked limits, the corners outside CI and the pending list |
@@ -154,7 +154,11 @@ The trees, the decoder, the function deck and the settle stimulus are written by
 says so in its first lines. Every other netlist is written by hand.
 
 Both amplifiers carry an inverting-input port FB beside the ports of the plan. `blatap_core` and `blatap` tie FB
-to OUT, and the stability bench opens each loop at that wire with its real loads in place.
+to OUT, and the stability bench opens each loop at that wire with its real loads in place. It injects a series
+voltage and then a shunt current at the break, forms the loop gain from both (Middlebrook's double injection,
+`measure/stability.py`), and reads the phase margin at every crossing of 0 dB, keeping the worst. Each isolation
+buffer is opened behind a reference terminal (codes 0 and 255) and behind a mid-scale tap (E at 127, O at 143),
+and the output buffer at codes 0, 248 and 255, in both speeds.
 
 ## Tools
 
