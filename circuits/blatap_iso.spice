@@ -13,8 +13,12 @@ XM2 X IN TAIL NWELL sg13_hv_pmos w=50u l=5u ng=4 as=15p ad=15p ps=64.9u pd=64.9u
 * Dummy fingers at both ends of the pair, off, sharing XM1's end drains and tied to the filtered well
 XMD1 MIR NWELL NWELL NWELL sg13_hv_pmos w=12.5u l=5u ng=1 as=3.75p ad=3.75p ps=13.1u pd=13.1u
 XMD2 MIR NWELL NWELL NWELL sg13_hv_pmos w=12.5u l=5u ng=1 as=3.75p ad=3.75p ps=13.1u pd=13.1u
-XM3 MIR MIR VSS VSS sg13_hv_nmos w=4u l=20u ng=2 as=1.44p ad=1.44p ps=7.44u pd=7.44u      $ long, strongly inverted for low gm
-XM4 X MIR VSS VSS sg13_hv_nmos w=4u l=20u ng=2 as=1.44p ad=1.44p ps=7.44u pd=7.44u
+* The mirror is long and strongly inverted (W/L 0.2) for low gm, so that its mismatch adds little to the offset.
+* At l=12.5u its gates load MIR with 40 % of the capacitance of l=20u. While the buffer slews down, XM1 is off
+* and MIR falls; the smaller gates come back up fast enough that a full-scale fall of VE ends with at most 3 mV
+* of undershoot (ff_cold), where l=20u with RZ at 52 kOhm left 5 to 21 mV.
+XM3 MIR MIR VSS VSS sg13_hv_nmos w=2.5u l=12.5u ng=2 as=0.9p ad=0.9p ps=5.19u pd=5.19u
+XM4 X MIR VSS VSS sg13_hv_nmos w=2.5u l=12.5u ng=2 as=0.9p ad=0.9p ps=5.19u pd=5.19u
 
 * PAIR WELL FILTER
 * The well is fed from VDD through an RC low-pass. With the well tied straight to VDD, supply ripple reaches IN
@@ -46,11 +50,11 @@ XMXOFF X ON VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.144p ad=0.144p ps=1.56u 
 XMXS X ONB MIR VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * COMPENSATION
-* Above the zero of RZ and CC (about 3 MHz) the fast loop gain levels off near gm1 x RZ / 2 and falls again only
-* around 20 MHz, where its phase passes -180 degrees. RZ keeps that level below 0 dB at ss_cold, where gm1 and RZ
-* are largest, so the loop crosses near 4 MHz. A longer RZ lets the loop cross at the end of that level with little
-* phase left, and a shorter one slows the two-tap steps of a training sweep.
-XRZ X ZC VSS rppd w=1u l=200u b=0               $ about 52 kOhm
+* Above the zero of RZ and CC the fast loop gain levels off near gm1 x RZ / 2 and falls again only around 20 MHz,
+* where its phase passes -180 degrees. RZ keeps that level below 0 dB at ss_cold, where gm1 and RZ are largest, so
+* the loop crosses near 4 MHz. A longer RZ lets the loop cross at the end of that level with little phase left,
+* and a shorter one slows the two-tap steps of a training sweep.
+XRZ X ZC VSS rppd w=1u l=165u b=0               $ about 43 kOhm
 XCC ZC OUT cap_cmim w=27u l=27u                 $ about 1.1 pF
 
 .ends blatap_iso

@@ -90,6 +90,8 @@ proc blatap_iso_draw {} {
     set height 64.0
     set mirror_x 32.0
     set mirror_y {4.0 8.04}
+    set mirror_w 1.25
+    set mirror_l 12.5
     set pair_x [expr {31.0 + $shift / 2.0}]
     set pair_y 20.4
     set xm6_x [expr {66.83 + $shift}]
@@ -105,7 +107,7 @@ proc blatap_iso_draw {} {
     set rz_pitch 2.12
     set res_y 32.0
     set rw_length 57.7
-    set rz_length 40.0
+    set rz_length 33.0
 
     # trunks on Metal2
     set ib_x 2.0
@@ -120,8 +122,8 @@ proc blatap_iso_draw {} {
 
     # DEVICES
     # Mirror as two rows, XM3 and XM4 crossed (AB over BA). Each row is D0 S1 D2 with gates on MIR.
-    place sg13_hv_nmos XM34A $mirror_x [lindex $mirror_y 0] w 2 l 20 nf 2 guard 1
-    place sg13_hv_nmos XM34B $mirror_x [lindex $mirror_y 1] w 2 l 20 nf 2 guard 1
+    place sg13_hv_nmos XM34A $mirror_x [lindex $mirror_y 0] w $mirror_w l $mirror_l nf 2 guard 1
+    place sg13_hv_nmos XM34B $mirror_x [lindex $mirror_y 1] w $mirror_w l $mirror_l nf 2 guard 1
 
     # Input pair ABBA in its own well, between two dummy fingers. Drain strips 1, 5, 9 are XM1 (MIR), strips
     # 3, 7 are XM2 (X), so fingers 1, 4, 5, 8 belong to XM1 and fingers 2, 3, 6, 7 to XM2. The edge fingers see
@@ -168,37 +170,39 @@ proc blatap_iso_draw {} {
     # MIRROR
     set row1 [lindex $mirror_y 0]
     set row2 [lindex $mirror_y 1]
-    set left [iso_strip $mirror_x 2 20 0]
-    set right [iso_strip $mirror_x 2 20 2]
-    set gate_left [iso_finger $mirror_x 2 20 0]
-    set gate_right [iso_finger $mirror_x 2 20 1]
+    set left [iso_strip $mirror_x 2 $mirror_l 0]
+    set right [iso_strip $mirror_x 2 $mirror_l 2]
+    set gate_left [iso_finger $mirror_x 2 $mirror_l 0]
+    set gate_right [iso_finger $mirror_x 2 $mirror_l 1]
+    # half the finger width: the gate contacts lie 0.22 um beyond it, the guard ring 0.44 um
+    set half [expr {$mirror_w / 2.0}]
 
     # row 1: MIR on the left strip, X on the right
     iso_bus [expr {$mirl_x - 0.15}] [expr {$gate_left + 0.15}] $row1 [list $mirl_x $left]
-    iso_vwire m3 $gate_left $row1 [expr {$row1 + 1.37}]
-    iso_via via2 $gate_left [expr {$row1 + 1.22}]
+    iso_vwire m3 $gate_left $row1 [expr {$row1 + $half + 0.37}]
+    iso_via via2 $gate_left [expr {$row1 + $half + 0.22}]
     iso_bus [expr {$right - 0.15}] [expr {$xr_x + 0.15}] $row1 [list $right $xr_x]
 
     # row 2: X on the left strip, MIR on the right
     iso_bus [expr {$xl_x - 0.15}] [expr {$left + 0.15}] $row2 [list $xl_x $left]
     iso_bus [expr {$gate_right - 0.15}] [expr {$mirr_x + 0.15}] $row2 [list $right $mirr_x]
-    iso_vwire m3 $gate_right $row2 [expr {$row2 + 1.37}]
-    iso_via via2 $gate_right [expr {$row2 + 1.22}]
+    iso_vwire m3 $gate_right $row2 [expr {$row2 + $half + 0.37}]
+    iso_via via2 $gate_right [expr {$row2 + $half + 0.22}]
 
     # Both gates of a row meet on Metal2 above the source strip. The bridge keeps 0.23 um
     # from the strip end, which the Metal2 spacing needs.
     foreach y $mirror_y {
-        rect m2 [expr {$mirror_x - 0.5}] [expr {$y + 1.2}] [expr {$mirror_x + 0.5}] [expr {$y + 1.5}]
+        rect m2 [expr {$mirror_x - 0.5}] [expr {$y + $half + 0.2}] [expr {$mirror_x + 0.5}] [expr {$y + $half + 0.5}]
     }
 
     # sources and rings on VSS
     iso_vwire m3 $mirror_x 0 [expr {$row2 + 0.15}]
     iso_via via2 $mirror_x $row1
     iso_via via2 $mirror_x $row2
-    set ring_x [expr {$mirror_x - 20.89}]
-    iso_ring_tap $ring_x [expr {$row1 - 1.4}] m3
-    iso_vwire m3 $ring_x 0 [expr {$row1 - 1.25}]
-    rect m1 [expr {$ring_x - 0.15}] [expr {$row1 + 1.5}] [expr {$ring_x + 0.15}] [expr {$row2 - 1.44}]
+    set ring_x [expr {$mirror_x - $mirror_l - 0.89}]
+    iso_ring_tap $ring_x [expr {$row1 - $half - 0.4}] m3
+    iso_vwire m3 $ring_x 0 [expr {$row1 - $half - 0.25}]
+    rect m1 [expr {$ring_x - 0.15}] [expr {$row1 + $half + 0.5}] [expr {$ring_x + 0.15}] [expr {$row2 - $half - 0.44}]
 
     # INPUT PAIR
     set strips {}
@@ -408,7 +412,7 @@ proc blatap_iso_draw {} {
     iso_m3_to_m5 [expr {100.0 + $shift}] $out_y
     set zc_y 50.5
     set zc_top [expr {$res_y + $head}]
-    iso_vwire m2 $rz_x [expr {$zc_y - 0.15}] [expr {$zc_top + 0.185}]
+    iso_vwire m2 $rz_x [expr {min($zc_y - 0.15, $zc_top - 0.185)}] [expr {max($zc_y + 0.15, $zc_top + 0.185)}]
     iso_via via2 $rz_x $zc_y
     iso_m3_to_tm1 $rz_x $zc_y
     rect metal6 [expr {$rz_x - 1.0}] 44.8 [expr {$rz_x + 1.0}] 51.5
@@ -423,7 +427,7 @@ proc blatap_iso_draw {} {
     box [expr {$well_left - 0.9}] [expr {$well_bottom - 0.9}] [expr {$well_right + 0.9}] [expr {$well_top + 0.9}]
     sg13g2::guard_ring_draw hvpsc hvpsd
     foreach x {20.0 44.0} {
-        rect m1 [expr {$x - 0.15}] 9.6 [expr {$x + 0.15}] [expr {$well_bottom - 0.8}]
+        rect m1 [expr {$x - 0.15}] [expr {$row2 + $half + 0.6}] [expr {$x + 0.15}] [expr {$well_bottom - 0.8}]
     }
 
     # ENABLE PARKING
