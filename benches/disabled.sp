@@ -6,6 +6,11 @@ blatap supply ramp and current with EN held low
 
 * SUPPLY RAMP, DISABLED
 * FAST and D7 follow the supply up so that no input sits above VDD.
+* Trapezoidal integration stopped with 'Timestep too small' on the decoder's K0B line during the ramp at ss_hot,
+* ss_cold, ff_cold, sf and fs with the 2.5/12.5 um isolation-buffer mirror, and Gear alone still stopped at
+* ff_cold, so this deck runs with Gear and steps of at most 10 ns. At sf, Gear with 50 ns steps gave the figures
+* that trapezoidal integration gave with the earlier mirror (1.502 uA, 3.34 mV).
+.option method=gear
 VDD vdd 0 pwl(0 0 10u {vdd})
 VFAST sfast 0 pwl(0 0 10u {vdd})
 VEN sen 0 0
@@ -20,7 +25,7 @@ VD7 sd7 0 pwl(0 0 10u {vdd})
 
 .control
 save i(vdd) v(vout)
-tran 20n 40u 0 50n
+tran 20n 40u 0 10n
 
 * Every figure starts from a value that fails, so a measure that fails cannot pass.
 let off_ua = 1000
