@@ -301,3 +301,21 @@ row names another run.
      - minor
      - Listed with its figures. The current rows still hold.
      - ``iso_current_share`` in the pending list.
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One injection at a loaded break read 110 degrees where buffer E had 31 (fast, ss_cold, code 0).
+     - serious
+     - Double injection at every crossing; mirror 2.5/12.5 um, RZ 43 kOhm.
+     - ``pm_iso`` at codes 0 and 255.

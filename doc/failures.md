@@ -328,3 +328,28 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
 - Fix: none committed. A 0.25 pF capacitor from the output buffer's tail to OUT gives 0.951 LSB but costs
   2.1 degrees of phase margin and up to 2 % of slew. The tries are in the disturbance attempts note, and the row
   stands in the pending list.
+
+## Isolation buffer: fast loop crossing at the end of a gain shelf
+- Seen with the loop gain taken by double injection (`stability` bench at commit ebd9e9d, extracted core): buffer E
+  in fast mode at ss_cold had 31.4 deg of phase margin at code 0 and 39.9 deg at code 255, crossing 0 dB near
+  17 MHz, against 55 deg. The bench had read -V(VE)/V(FBE) with the series source alone, which runs 2 to 4 dB
+  below the loop gain from 5 to 17 MHz at this loaded break, and took its first crossing near 5.5 MHz (110 deg).
+- Cause: above the zero of RZ (65 kOhm) and CC the loop gain flattened at about gm1 x RZ / 2. At ss_cold, where
+  gm1 and RZ are largest, that level sat 0.7 to 1.5 dB above 0 dB up to 17 MHz, where the phase nears -180 deg.
+  Inputs on a reference terminal (codes 0 to 15 and 240 to 255) are the worst case, because a tap behind the
+  string adds a pole at the input.
+- First fix, withdrawn: RZ alone at 52 kOhm (commit 1590d3d) put the level below 0 dB, but the model's settling
+  time then missed the transistors' by 28.3 % at ss_hot against 15 % (CI sign-off run at 93ae2c4, extracted
+  core). While the buffer slews down XM1 is off and the mirror gates fall; with less of the tail current's drop
+  across RZ to brake XM6 at the end of the slew, VE undershot by 5 to 21 mV before the mirror came back, and the
+  model, fitted to that slow tail of VE, settled 0.89 us where VOUT took 0.69 us.
+- Fix: the mirror at 2.5/12.5 um in place of 4/20 um (W/L kept at 0.2), whose gates recover fast enough that the
+  fall ends with at most 2.7 mV of undershoot (ff_cold), and RZ at 43 kOhm (165 um). The fast loop crosses once,
+  at 2.8 to 6.3 MHz, with 3.7 dB or more of gain margin at ss_cold in five fixed-seed mismatch samples.
+- Cost: the buffer's own gain falls by 3.5 dB with the shorter mirror, to 77.3 dB at ss_hot in `make blocks` at
+  commit 1cad172 (80.8 dB before), so its gain share of 80 dB in the plan is now missed at ss_hot as well
+  (pending list). A shorter RZ alone, or a smaller CC with more tail current, gave more phase margin but missed
+  `sweep_end` (0.66 LSB at tt with RZ at half length), the low-power margin (52 to 58 deg at ff_cold) or
+  `enable_over` (29 LSB at ff_cold, where the faster slewing made the output buffer overshoot), each on the
+  schematic. A mirror at 3/15 um with RZ at 43 kOhm left 12 mV of undershoot at ff_cold and missed the model row
+  there (23.6 %).
