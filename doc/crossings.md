@@ -3,7 +3,7 @@
 The four corners of CI pair slow transistors with weak passives at low supply and fast transistors with strong
 passives at high supply. The specification's ranges allow other pairings, so we ran each block's shortest bench
 once at the crossings below, and every bench of the whole DAC at the skewed process corners sf and fs. The
-figures are in the crossing runs note, which `make crossings` writes at commit a02b2c8. No mismatch was applied,
+figures are in the crossing runs note, from `make crossings` at commit 2307d4e. No mismatch was applied,
 except in `linearity`, which runs two fixed-seed samples.
 
 | corner | transistors | VDD | temperature | rppd and MIM |
@@ -20,28 +20,40 @@ except in `linearity`, which runs two fixed-seed samples.
 - `core` on the drawn core at all six, in both speeds.
 - `iso_block` and `obuf_block` (schematic) at all six.
 - `function` on the whole DAC with the extracted core at all six.
-- `settle`, `psrr`, `supply`, `stability`, `disturb`, `speed_step`, `events` and `linearity` at sf and fs.
-- `disabled`, added after that run, at sf, fs, ff_hot_low and ss_cold_high with
-  `signoff sim signoff/outside_ci/crossings.toml disabled --corner sf,fs,ff_hot_low,ss_cold_high --samples 0` on
-  the circuits of commit ff944b1, with the bench as it landed in the next commit, 575bcdf. It is not in the crossing runs note, which `make crossings` now extends with it.
+- Every other bench of the whole DAC at sf and fs, and `linearity` there with two samples.
+- `stability` at ss_cold_high in both speeds, which `make crossings` does not run, with
+  `signoff sim signoff/outside_ci/crossings.toml stability --corner ss_cold_high --samples 0 --at speed=1,0` at
+  commit 1cad172 (same circuits as 2307d4e).
+- `disabled` at sf, fs, ff_hot_low and ss_cold_high with `signoff sim signoff/outside_ci/crossings.toml disabled
+  --corner sf,fs,ff_hot_low,ss_cold_high --samples 0` at commit f2be8e7.
 
-Every run went through, with no "Timestep too small" and no failed measure, so the decoder's floating-node fault
-of the first cut is not seen at sf or fs any more.
+`make crossings` at 2307d4e stopped at the `disabled` bench: trapezoidal integration ended with "Timestep too
+small" on the decoder's K0B line during the supply ramp at sf and fs. The bench now runs with Gear and 10 ns
+steps (commit f2be8e7), and its sf and fs runs above stand in the crossing runs note in place of the failed ones.
+The two linearity runs that `make crossings` had not reached were made with its own command. Every other run went
+through with no failed measure.
 
 ## Results
 
 - Every row of the specification and every row of our own that these benches print holds at every crossing. The
-  worst function error is 0.75 mV at sf, the worst speed-change excursion 0.59 LSB at fs, and the worst INL
-  0.243 LSB at fs. With EN held low through the supply ramp, VDD draws 0.51 to 1.11 uA and VOUT stays under
-  4.3 mV.
-- The isolation buffer's own gain share of 80 dB is missed at ff_hot_low (79.55 dB at a 0.3 to 1.5 V input in
-  low-power mode while sourcing). The INL row still holds, and the case stays in the pending list.
-- The output buffer's gain falls to 79.1 dB at ff_hot_low and sf, against 79.3 dB at ss_hot in the block runs, and its fast
-  phase margin to 69.3 degrees at ff_hot_low.
-- The core's tap INL is 0.248 LSB at ff_wcs in fast mode, against 0.004 LSB or less at the other crossings
-  without mismatch. Buffer E still creeps toward T16 when it is sampled, 0.9 mV low and rising by about 0.3 mV
-  per microsecond. Its input-pair well was kicked 15 mV above VDD by the 150 mV step to the top tap, and returns
-  slowly through the well filter, whose rppd resistor is larger at wcs. The row's limit is
-  1 LSB, so this is recorded, not mended. A waveform of the same case at commit 7bf62de (a copy of the
-  bench deck with VE, AE and the well saved, 0.242 LSB) showed AE at 1.4998 V while VE read 1.4990 V at the
-  sample.
+  worst function error is 0.94 mV at sf, the worst speed-change excursion 0.60 LSB at fs, and the worst INL
+  0.331 LSB at sf. With EN held low through the supply ramp, VDD draws 1.50 to 3.30 uA and VOUT stays under
+  4.7 mV.
+- The isolation buffers keep at least 74.3 degrees of phase margin at sf and fs (low-power, sf) and 86.0 degrees
+  in fast mode. At ss_cold_high they read 78.6 degrees in low-power mode and 96.5 degrees in fast mode, where
+  each fast loop crosses 0 dB once, at 4.7 to 6.3 MHz. The gain margin there is 3.7 dB at least (buffer E at
+  code 0), read from the loop gain that the run writes with a one-off script that the project does not keep.
+- The isolation buffer's own gain share of 80 dB is missed at ff_hot_low (75.98 dB), ss_bcs (77.29 dB) and sf
+  (77.08 dB), at a 0.3 to 1.5 V input in low-power mode while sourcing, since the mirror was shortened. The INL
+  row still holds, and the case stays in the pending list.
+- After FAST falls at sf the held output moves 0.52 to 0.55 LSB, just past the 0.5 LSB band, and recovers in
+  9.4 to 9.9 us (limit 20 us). On the circuits of commit 5a81e66, with the 4/20 um mirror, the same bench gave
+  0.42 to 0.44 LSB and never left the band (`signoff sim signoff/outside_ci/crossings.toml speed_step --corner sf
+  --samples 0`).
+- The sweep rows hold at sf and fs: 0.414 LSB at the end of a period and 0.995 LSB of excursion, both at fs in
+  the 96 to 95 window.
+- The output buffer's gain falls to 79.1 dB at ff_hot_low and sf, against 79.3 dB at ss_hot in the block runs,
+  and its fast phase margin to 69.3 degrees at ff_hot_low.
+- The core's tap INL is 0.004 LSB or less at every crossing without mismatch. At commit a02b2c8 it read
+  0.248 LSB at ff_wcs in fast mode, where buffer E crept toward T16 after its input-pair well was kicked above
+  VDD; that case was not looked at again.
