@@ -175,24 +175,24 @@ proc blatap_iso_draw {} {
     set gate_left [iso_finger $mirror_x 2 $mirror_l 0]
     set gate_right [iso_finger $mirror_x 2 $mirror_l 1]
     # half the finger width: the gate contacts lie 0.22 um beyond it, the guard ring 0.44 um
-    set half [expr {$mirror_w / 2.0}]
+    set mirror_half [expr {$mirror_w / 2.0}]
 
     # row 1: MIR on the left strip, X on the right
     iso_bus [expr {$mirl_x - 0.15}] [expr {$gate_left + 0.15}] $row1 [list $mirl_x $left]
-    iso_vwire m3 $gate_left $row1 [expr {$row1 + $half + 0.37}]
-    iso_via via2 $gate_left [expr {$row1 + $half + 0.22}]
+    iso_vwire m3 $gate_left $row1 [expr {$row1 + $mirror_half + 0.37}]
+    iso_via via2 $gate_left [expr {$row1 + $mirror_half + 0.22}]
     iso_bus [expr {$right - 0.15}] [expr {$xr_x + 0.15}] $row1 [list $right $xr_x]
 
     # row 2: X on the left strip, MIR on the right
     iso_bus [expr {$xl_x - 0.15}] [expr {$left + 0.15}] $row2 [list $xl_x $left]
     iso_bus [expr {$gate_right - 0.15}] [expr {$mirr_x + 0.15}] $row2 [list $right $mirr_x]
-    iso_vwire m3 $gate_right $row2 [expr {$row2 + $half + 0.37}]
-    iso_via via2 $gate_right [expr {$row2 + $half + 0.22}]
+    iso_vwire m3 $gate_right $row2 [expr {$row2 + $mirror_half + 0.37}]
+    iso_via via2 $gate_right [expr {$row2 + $mirror_half + 0.22}]
 
     # Both gates of a row meet on Metal2 above the source strip. The bridge keeps 0.23 um
     # from the strip end, which the Metal2 spacing needs.
     foreach y $mirror_y {
-        rect m2 [expr {$mirror_x - 0.5}] [expr {$y + $half + 0.2}] [expr {$mirror_x + 0.5}] [expr {$y + $half + 0.5}]
+        rect m2 [expr {$mirror_x - 0.5}] [expr {$y + $mirror_half + 0.2}] [expr {$mirror_x + 0.5}] [expr {$y + $mirror_half + 0.5}]
     }
 
     # sources and rings on VSS
@@ -200,9 +200,9 @@ proc blatap_iso_draw {} {
     iso_via via2 $mirror_x $row1
     iso_via via2 $mirror_x $row2
     set ring_x [expr {$mirror_x - $mirror_l - 0.89}]
-    iso_ring_tap $ring_x [expr {$row1 - $half - 0.4}] m3
-    iso_vwire m3 $ring_x 0 [expr {$row1 - $half - 0.25}]
-    rect m1 [expr {$ring_x - 0.15}] [expr {$row1 + $half + 0.5}] [expr {$ring_x + 0.15}] [expr {$row2 - $half - 0.44}]
+    iso_ring_tap $ring_x [expr {$row1 - $mirror_half - 0.4}] m3
+    iso_vwire m3 $ring_x 0 [expr {$row1 - $mirror_half - 0.25}]
+    rect m1 [expr {$ring_x - 0.15}] [expr {$row1 + $mirror_half + 0.5}] [expr {$ring_x + 0.15}] [expr {$row2 - $mirror_half - 0.44}]
 
     # INPUT PAIR
     set strips {}
@@ -427,7 +427,7 @@ proc blatap_iso_draw {} {
     box [expr {$well_left - 0.9}] [expr {$well_bottom - 0.9}] [expr {$well_right + 0.9}] [expr {$well_top + 0.9}]
     sg13g2::guard_ring_draw hvpsc hvpsd
     foreach x {20.0 44.0} {
-        rect m1 [expr {$x - 0.15}] [expr {$row2 + $half + 0.6}] [expr {$x + 0.15}] [expr {$well_bottom - 0.8}]
+        rect m1 [expr {$x - 0.15}] [expr {$row2 + $mirror_half + 0.6}] [expr {$x + 0.15}] [expr {$well_bottom - 0.8}]
     }
 
     # ENABLE PARKING
