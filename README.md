@@ -33,7 +33,7 @@ IBIAS ─ [bias: one current per amplifier, x1 fast, x1/5 low-power, off with EN
 
 ## Results
 
-The figures below come from the sign-off run that CI makes, `signoff run signoff/blatap.toml` at commit b49d7fa
+The figures below come from the sign-off run that CI makes, `signoff run signoff/blatap.toml` at commit cfa80fe
 (`bash .ci/run` on a clean clone with an empty HOME), which ended SIGNOFF OPEN with one row of the project's own,
 `sweep_peak`, in the pending list. The datasheet (`doc/datasheet.md`) gives every row's least, typical and
 greatest figure in both speeds, the model's parameters, the yield and the plots. Every bench simulates
@@ -44,51 +44,60 @@ for the static rows.
 
 | row | figure | limit | worst | where | source |
 |---|---|---|---|---|---|
-| dnl | \|DNL\| | <= 0.5 LSB | 0.032 LSB | ss_hot, low-power, sample 6 | extracted core |
-| inl | \|INL\|, endpoint fit | <= 1 LSB (stretch 0.5) | 0.579 LSB | ss_hot, low-power, sample 6 | extracted core |
-| monotonic | smallest step | >= 0 LSB | 0.970 LSB | ss_hot, low-power, sample 6 | extracted core |
-| zero_code | \|VOUT(0) - 0.3 V\| | <= 20 mV | 3.55 mV | ss_hot, fast, sample 3 | extracted core |
-| settle_fast | settling 0-255-0, fast | <= 2 us | 0.902 us | ss_hot | extracted core |
-| settle_lp | settling 0-255-0, low-power | <= 20 us | 4.50 us | ss_hot | extracted core |
+| dnl | \|DNL\| | <= 0.5 LSB | 0.040 LSB | ss_hot, low-power, sample 4 | extracted core |
+| inl | \|INL\|, endpoint fit | <= 1 LSB (stretch 0.5) | 0.585 LSB | ss_hot, low-power, sample 4 | extracted core |
+| monotonic | smallest step | >= 0 LSB | 0.962 LSB | ss_hot, low-power, sample 6 | extracted core |
+| zero_code | \|VOUT(0) - 0.3 V\| | <= 20 mV | 3.50 mV | ss_hot, fast, sample 3 | extracted core |
+| settle_fast | settling 0-255-0, fast | <= 2 us | 0.873 us | ss_hot | extracted core |
+| settle_lp | settling 0-255-0, low-power | <= 20 us | 4.49 us | ss_hot | extracted core |
 | psrr_10k | supply rejection, 10 kHz | >= 45 dB | 53.1 dB | ss_hot | extracted core |
-| psrr_1m | supply rejection, 1 MHz | >= 20 dB | 26.3 dB | ss_hot | extracted core |
+| psrr_1m | supply rejection, 1 MHz | >= 20 dB | 25.6 dB | ss_hot | extracted core |
 | current_fast | current, fast | <= 170 uA | 109.1 uA | tt | extracted core |
 | current_lp | current, low-power | <= 60 uA | 34.1 uA | tt | extracted core |
-| pm_iso | phase margin, isolation buffers | >= 55 deg | 73.1 deg | ff_cold, low-power | extracted core |
-| pm_out | phase margin, output buffer | >= 55 deg | 71.5 deg | ff_cold, fast | extracted core |
-| function_tt | whole-circuit error, tt | <= 20 mV | 0.46 mV | tt | extracted core |
-| function | whole-circuit error | <= 20 mV | 1.12 mV | ss_hot | extracted core |
-| disturb | disturbance, 50 mV 10 MHz on VDD, codes 0, 128, 255 (stretch) | <= 1 LSB | 1.060 LSB, missed | ss_cold, code 255 | extracted core |
-| speed_to_fast | recovery after FAST rises, codes 0, 128, 255 (own row) | <= 2 us | 0.129 us | ff_cold | extracted core |
+| pm_iso | phase margin, isolation buffers | >= 55 deg | 70.7 deg | ff_cold, low-power | extracted core |
+| pm_out | phase margin, output buffer | >= 55 deg | 70.8 deg | ff_cold, fast | extracted core |
+| function_tt | whole-circuit error, tt | <= 20 mV | 0.59 mV | tt | extracted core |
+| function | whole-circuit error | <= 20 mV | 1.38 mV | ss_hot | extracted core |
+| disturb | disturbance, 50 mV 10 MHz on VDD, codes 0, 128, 255 (stretch) | <= 1 LSB | 0.909 LSB | ss_cold, code 255 | extracted core |
+| speed_to_fast | recovery after FAST rises, codes 0, 128, 255 (own row) | <= 2 us | 0.224 us | ss_hot | extracted core |
 | speed_to_lp | recovery after FAST falls, codes 0, 128, 255 (own row) | <= 20 us | 0.033 us | ff_cold | extracted core |
-| speed_peak | peak excursion at a speed change (own row) | <= 1 LSB | 0.573 LSB | ff_cold | extracted core |
-| enable_over | overshoot after EN rises, codes 0, 128, 255 (own row) | <= 1 LSB | 0.017 LSB | ff_cold | extracted core |
+| speed_peak | peak excursion at a speed change (own row) | <= 1 LSB | 0.649 LSB | ss_hot | extracted core |
+| enable_over | overshoot after EN rises, codes 0, 128, 255 (own row) | <= 1 LSB | 0.034 LSB | ff_cold | extracted core |
 | well_forward | tail-to-well forward voltage, 1 us supply ramp (own row) | <= 0.3 V | 0.171 V | ss_cold | extracted core |
-| sweep_end | one-code step error at the end of 200 ns (own row) | <= 0.5 LSB | 0.350 LSB | tt, 96 to 95 window | extracted core |
-| sweep_peak | one-code step excursion (own row) | <= 1 LSB | 1.220 LSB, missed | ss_cold, 96 to 95 window | extracted core |
-| fast_wait | settling of 0-255-0, 5 us after FAST rises (own row) | <= 2 us | 1.468 us | ss_hot | extracted core |
-| model_settle | model settling against transistors | <= 15 % | 11.3 % | tt | model against extracted core |
-| model_static | model static output against transistors, 16 codes | <= 0.5 LSB | 0.035 LSB | ff_cold | model against extracted core |
-| model_inl | INL of the fitted model, 256 codes (own row) | <= 1 LSB | 0.029 LSB | ff_cold | model |
+| sweep_end | one-code step error at the end of 200 ns (own row) | <= 0.5 LSB | 0.392 LSB | ff_cold, step from 95 to 96 | extracted core |
+| sweep_peak | one-code step excursion (own row) | <= 1 LSB | 1.207 LSB, missed | ss_cold, step from 96 to 95 | extracted core |
+| fast_wait | settling of 0-255-0, 5 us after FAST rises (own row) | <= 2 us | 1.466 us | ss_hot | extracted core |
+| model_settle | model settling against transistors | <= 15 % | 6.2 % | tt | model against extracted core |
+| model_static | model static output against transistors, 16 codes | <= 0.5 LSB | 0.027 LSB | ff_cold | model against extracted core |
+| model_inl | INL of the fitted model, 256 codes (own row) | <= 1 LSB | 0.034 LSB | ff_cold | model |
+
+The isolation buffers' margins were also read at ss_cold in five fixed-seed mismatch samples (`signoff sim
+signoff/blatap.toml stability --corner ss_cold --samples 5 --at speed=1,0` at commit 1cad172, extracted core):
+78.6 to 78.9 degrees in low-power mode and 96.1 to 96.4 degrees in fast mode, where each fast loop crosses 0 dB
+once. At the crossing of ss, 3.6 V and -40 C they read 78.6 and 96.5 degrees (crossings note).
 
 In the same run all three planted faults were caught. The decoder fault (`tests/faults/dec_xor_phase.patch`, the XOR
-of fine bit 3 with k0 in the wrong phase) turned function_tt from met to missed (37.9 mV), and the output buffer
+of fine bit 3 with k0 in the wrong phase) turned function_tt from met to missed (38.1 mV), and the output buffer
 fault (`tests/faults/obuf_plate_on_out.patch`, both plates of the low-power capacitor at OUT in fast mode) turned
-speed_peak from met to missed (17.4 to 27.5 LSB). The fine-string fault (`tests/faults/fstring_length_typo.patch`,
-one unit typed ten times too long) turned the model's own INL row, model_inl, from met to missed: 3.19 LSB at every
-corner.
+speed_peak from met to missed (17.4 to 27.7 LSB). The fine-string fault (`tests/faults/fstring_length_typo.patch`,
+one unit typed ten times too long) turned the model's own INL row, model_inl, from met to missed: 3.18 to 3.19 LSB
+at the four corners.
 
 The drawn core signs off alone in `signoff run signoff/blatap_core.toml` at the same commit: SIGNOFF PASS, with
-DRC clean, LVS matched, and a worst tap INL (`core_taps`, limit 1 LSB) of 0.337 LSB. Its planted layout fault
-(`tests/faults/core_swapped_inputs.patch`, the tree outputs routed to the wrong buffers) fails LVS.
+DRC clean, LVS matched, and a worst tap INL (`core_taps`, limit 1 LSB) of 0.506 LSB (ss_hot, low-power,
+sample 8). Its planted layout fault (`tests/faults/core_swapped_inputs.patch`, the tree outputs routed to the
+wrong buffers) fails LVS.
 
-CI took 2687 s on 8 cores at commit b49d7fa (`bash .ci/run` on a clean clone), with the two configurations run
-side by side: 2667 s for `signoff/blatap.toml` and 350 s for `signoff/blatap_core.toml` alongside it. That is over
-the 30 minutes that CI should keep to. Earlier runs took 1360 s (ab5afcb) and 1783 s (1f1c3f7). Most of the time
-goes to the 64 linearity runs (14387 s of one core in all, up to 634 s each), whose DC sweeps fall back on gmin
-stepping at most codes since the even-tap index decoder came in (see the design failures note). The new rows'
-benches took 1362 s of one core together (sweep 728 s, well_ramp 259 s, enable 257 s, fast_wait 118 s), and the
-disturbance bench, now at three codes, 1197 s.
+CI took 5693 s on 8 cores at commit cfa80fe (`bash .ci/run` on a clean clone), with the two configurations run
+side by side: 5646 s for `signoff/blatap.toml` and 662 s for `signoff/blatap_core.toml` alongside it. That is far
+over the 30 minutes that CI should keep to, and under the 7200 s that a CI run may take. At b49d7fa it took
+2687 s. Most of the time goes to the 64 linearity runs (29523 s of one core in all, up to 1258 s each), whose DC
+sweeps fall back on gmin stepping at most codes since the even-tap index decoder came in (see the design failures
+note); at b49d7fa they took 14387 s. One ff_cold low-power linearity run on the extracted core without mismatch
+(`signoff sim signoff/blatap.toml linearity --corner ff_cold --at speed=0 --samples 0 -j 1`) took 18 min 44 s
+both on the circuits of 5a81e66 and on those of 93ae2c4, run side by side, so the buffers' compensation changes
+are not the cause of the longer runs; the cause was not traced. The other benches but the model took 8503 s of one core
+together (disturbance 2659 s, sweep 1577 s, function 881 s, stability 743 s).
 
 The isolation and output buffers have their own benches, `iso_block` and `obuf_block`. Their figures at the
 four corners are in `doc/block_runs.md` (`make blocks`, schematic). The benches at the crossings of the
@@ -108,7 +117,7 @@ amount, and the string lies between dummy units inside a VSS guard ring. Two ban
 odd tree and above the even tree, couple each tree's select lines into its output, so that the charge of a
 two-tap step comes from the lines and not from the string. `make layout` writes
 `build/layout/blatap_core.gds`, which is never committed. Its area is 24653 um2, as
-`signoff run signoff/blatap_core.toml` reported it in the CI run at commit b49d7fa. Each isolation buffer's input
+`signoff run signoff/blatap_core.toml` reported it in the CI run at commit cfa80fe. Each isolation buffer's input
 pair has a dummy finger at each end, tied to the pair's filtered well, and a VSS P+ ring surrounds that well. Every bench of `signoff/blatap.toml`
 simulates the core from its extraction (capacitance only), and `signoff/blatap_core.toml` signs the core off
 alone with DRC, LVS and the `core_taps` row. `scripts/kit_rules.py` measures the kit's latch-up tie distance
@@ -127,14 +136,13 @@ stretch row). Both are described in the datasheet.
 
 ## Open items
 
-Two of the isolation buffer's own design shares are missed, its 80 dB gain share at one range crossing and its
-0.35 us settling share, while the rows that they serve are met, and its current share is exceeded while the
-current rows hold. One-code steps across an even shared tap leave the band between the two levels by up to
-1.22 LSB at ss_cold against the 1 LSB of the project's `sweep_peak` row, the disturbance stretch row reads
-1.069 LSB at code 255, ss_cold, and one of the eight mismatch samples misses the INL stretch row. Each stands in
-`signoff/pending`, which CI prints, with its figures and the attempts note that records what was tried
-(`doc/attempts/`). The list also holds a fault of the `iso_block` bench, whose ideal load resistor does not follow
-the resistor corner.
+Two of the isolation buffer's own design shares are missed, its 80 dB gain share (77.3 dB at ss_hot since its
+mirror was shortened for phase margin) and its 0.35 us settling share, while the rows that they serve are met,
+and its current share is exceeded while the current rows hold. One-code steps across an even shared tap leave the
+band between the two levels by up to 1.21 LSB at ss_cold against the 1 LSB of the project's `sweep_peak` row, and
+two of the eight mismatch samples miss the INL stretch row. Each stands in `signoff/pending`, which CI prints,
+with its figures and the attempts note that records what was tried (`doc/attempts/`). The list also holds a fault
+of the `iso_block` bench, whose ideal load resistor does not follow the resistor corner.
 
 ## Layout of the project
 
@@ -175,7 +183,7 @@ and the output buffer at codes 0, 248 and 255, in both speeds.
 
 | command | what it does |
 |---|---|
-| `make` | draws the core, simulates the whole DAC at tt (every bench with a row, the model, linearity with two mismatch samples) and prints every row; 458 s on 8 cores from a fresh clone of de2c3ed with an empty HOME |
+| `make` | draws the core, simulates the whole DAC at tt (every bench with a row, the model, linearity with two mismatch samples) and prints every row; 458 s on 8 cores from a fresh clone of de2c3ed with an empty HOME, and 1290 s with `JOBS=3` beside other runs from a fresh clone of 2307d4e |
 | `make test` | checks the generated files, runs the unit tests, draws the core, measures the kit's rules on it, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws `blatap_core` and writes `build/layout/blatap_core.gds` |
 | `make kit_rules` | measures LU.b and the wide-metal spacing on the drawn core |

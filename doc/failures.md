@@ -326,8 +326,9 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   0.42 LSB through the drawn core, 0.31 through the decoder's select lines, 0.28 through the fine tree's switch
   wells and 0.30 through the output buffer, whose supply edge kicks its tail and, through the input pair, IN.
 - Fix: none committed. A 0.25 pF capacitor from the output buffer's tail to OUT gives 0.951 LSB but costs
-  2.1 degrees of phase margin and up to 2 % of slew. The tries are in the disturbance attempts note, and the row
-  stands in the pending list.
+  2.1 degrees of phase margin and up to 2 % of slew. The tries are in the disturbance attempts note.
+- Since the isolation buffers' mirror went to 2.5/12.5 um the row reads 0.909 LSB (ss_cold, code 255, CI sign-off
+  run at cfa80fe) and is met; why it moved was not traced, and the row has left the pending list.
 
 ## Isolation buffer: fast loop crossing at the end of a gain shelf
 - Seen with the loop gain taken by double injection (`stability` bench at commit ebd9e9d, extracted core): buffer E
@@ -343,13 +344,24 @@ Each entry is a failure met in simulation, its cause and its fix. The run that s
   core). While the buffer slews down XM1 is off and the mirror gates fall; with less of the tail current's drop
   across RZ to brake XM6 at the end of the slew, VE undershot by 5 to 21 mV before the mirror came back, and the
   model, fitted to that slow tail of VE, settled 0.89 us where VOUT took 0.69 us.
-- Fix: the mirror at 2.5/12.5 um in place of 4/20 um (W/L kept at 0.2), whose gates recover fast enough that the
-  fall ends with at most 2.7 mV of undershoot (ff_cold), and RZ at 43 kOhm (165 um). The fast loop crosses once,
-  at 2.8 to 6.3 MHz, with 3.7 dB or more of gain margin at ss_cold in five fixed-seed mismatch samples.
+- Fix: the mirror at 2.5/12.5 um in place of 4/20 um (W/L kept at 0.2), whose gates recover fast enough that a
+  full-scale fall of VE ends with at most 2.7 mV of undershoot (ff_cold, the model bench's block run of buffer
+  E), and RZ at 43 kOhm (165 um). In the CI sign-off run at commit cfa80fe (extracted core) every isolation loop
+  crosses 0 dB once, at 2.8 to 6.3 MHz in fast mode; pm_iso reads 70.7 deg at worst (ff_cold, low-power) and
+  84.4 deg or more in fast mode, and model_settle 6.2 % (tt). At ss_cold, five fixed-seed mismatch samples give
+  96.1 to 96.4 deg in fast mode and 78.6 to 78.9 deg in low-power mode (`signoff sim signoff/blatap.toml
+  stability --corner ss_cold --samples 5 --at speed=1,0` at commit 1cad172). The fast gain margin, read from
+  those runs' loop gain with a one-off script that the project does not keep, is 4.0 dB at ss_cold nominal and
+  3.7 dB in the worst sample.
 - Cost: the buffer's own gain falls by 3.5 dB with the shorter mirror, to 77.3 dB at ss_hot in `make blocks` at
   commit 1cad172 (80.8 dB before), so its gain share of 80 dB in the plan is now missed at ss_hot as well
-  (pending list). A shorter RZ alone, or a smaller CC with more tail current, gave more phase margin but missed
+  (pending list). In the CI run at cfa80fe two mismatch samples miss the INL stretch row where one did at b49d7fa
+  (0.585 LSB worst), core_taps reads 0.506 LSB (0.337 at b49d7fa) and speed_peak 0.649 LSB (0.573 at b49d7fa),
+  all within their limits or, for the stretch row, listed. The disturbance stretch row, missed at 1.060 LSB at
+  b49d7fa and at 1.009 LSB at 93ae2c4, reads 0.909 LSB there (ss_cold, code 255); why it moved was not traced.
+- Tried and left: a shorter RZ alone, or a smaller CC with more tail current, gave more phase margin but missed
   `sweep_end` (0.66 LSB at tt with RZ at half length), the low-power margin (52 to 58 deg at ff_cold) or
   `enable_over` (29 LSB at ff_cold, where the faster slewing made the output buffer overshoot), each on the
   schematic. A mirror at 3/15 um with RZ at 43 kOhm left 12 mV of undershoot at ff_cold and missed the model row
-  there (23.6 %).
+  there (23.6 %), and the same mirror with RZ at 52 kOhm kept only 2.9 dB of fast gain margin at ss_cold (both
+  on the extracted core, with the changes in a scratch copy of the tree).

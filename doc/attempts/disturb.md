@@ -80,3 +80,7 @@ not committed. Putting it in is one line in the output buffer, before XM1:
 Most of the disturbance comes from the drawn core, the decoder's select lines and the fine tree's switch wells.
 Those blocks are the places to mend it, for example with the isolation buffers' gate line held to VDD as XCIB
 does in the output buffer, or the fine tree's wells on a filtered supply. Neither was tried here.
+
+With the isolation buffers' mirror at 2.5/12.5 um in place of 4/20 um, a change made for their phase margin and
+not for this row, the row reads 0.909 LSB at ss_cold, code 255, in the CI sign-off run at cfa80fe (extracted
+core), and is met. Which of the buffers' changes moved it was not traced.
