@@ -132,7 +132,8 @@ and compares it with the whole DAC on transistors. `make sweep` runs a full trai
 the model alone settles at a 90 ns step period, which the transistors do not show, while the `sweep` rows hold
 200 ns) and `make yield` runs 500 mismatch draws
 (`doc/yield.md`: every draw meets the DNL, INL, monotonic and code-0 rows at ss_hot, and 98 % meet the INL
-stretch row). Both are described in the datasheet.
+stretch row). Both are described in the datasheet. Both notes were written before the isolation buffers' mirror
+changed (commit 1cad172) and were not made again since.
 
 ## Open items
 
