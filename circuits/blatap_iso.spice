@@ -52,8 +52,8 @@ XMXS X ONB MIR VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=
 * COMPENSATION
 * Above the zero of RZ and CC the fast loop gain levels off near gm1 x RZ / 2 and falls again only around 20 MHz,
 * where its phase passes -180 degrees. RZ keeps that level below 0 dB at ss_cold, where gm1 and RZ are largest, so
-* the loop crosses near 4 MHz. A longer RZ lets the loop cross at the end of that level with little phase left,
-* and a shorter one slows the two-tap steps of a training sweep.
+* the loop crosses once, at 2.8 to 6.3 MHz over the four corners. A longer RZ lets the loop cross at the end of
+* that level with little phase left, and a shorter one slows the two-tap steps of a training sweep.
 XRZ X ZC VSS rppd w=1u l=165u b=0               $ about 43 kOhm
 XCC ZC OUT cap_cmim w=27u l=27u                 $ about 1.1 pF
 
